@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boucla.toml
 DEMO_INPUTS ?= 1.5,1.8052,2.1
 
-.PHONY: all rtl gmid test check-rtl signoff check demo results clean
+.PHONY: all rtl gmid test check-rtl signoff check demo crossings results clean
 
 all: rtl
 
@@ -14,6 +14,13 @@ rtl: build/boucla_ctrl_cosim.vvp
 build/boucla_ctrl_cosim.vvp: rtl/boucla_ctrl_cosim.sv rtl/boucla_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/boucla_ctrl_cosim.sv rtl/boucla_ctrl.sv
+
+# Array layout, and doc/boucla_capdac_layout.png, which the same script renders from it with KLayout
+.PHONY: layout
+layout: build/gds/boucla_capdac.gds
+
+build/gds/boucla_capdac.gds: layout/boucla_capdac.py
+	$(PYTHON) layout/boucla_capdac.py --gds $@ --png doc/boucla_capdac_layout.png
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
@@ -28,15 +35,28 @@ build/tb_boucla_ctrl.vvp: tests/rtl/tb_boucla_ctrl.sv rtl/boucla_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ tests/rtl/tb_boucla_ctrl.sv rtl/boucla_ctrl.sv
 
-# The pending list is printed first, so that what is open is read before the verdict.
-signoff: rtl
+# The pending list is printed first, so that what is open is read before the verdicts.
+# Every configuration in signoff/ is run, and the first that fails stops the check.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl layout
 	@echo "== signoff/pending"; cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 check: test check-rtl signoff
 
+# The simulator's lines go to build/demo.log, so that only the table is printed.
+# --samples 0 leaves out the mismatch conversions that convert also carries.
 demo: rtl
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(DEMO_INPUTS) --out build/signoff/demo
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(DEMO_INPUTS) --samples 0 --out build/signoff/demo > build/demo.log 2>&1 \
+		|| { tail -n 3 build/demo.log; exit 1; }
+	@$(PYTHON) -m tools.demo_table build/signoff/demo/spec/values.csv $(DEMO_INPUTS)
+
+# Each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md).
+# CORES=2 keeps the run to two simulations at a time.
+crossings: layout
+	$(SIGNOFF) run crossings/boucla_crossings.toml $(if $(CORES),-j $(CORES))
 
 # Results table of the last whole run, for the README
 results:

@@ -30,13 +30,16 @@ rstrobe strobe_source strobe 50
 * column
 xbias avdd 0 vbp vbpc vbnc vbn boucla_bias
 xamp avdd 0 inp sum out vbp vbpc vbnc vbn boucla_amp
-xdac avdd dvdd 0 vin vrh vrl vsum sum out low fb low s1s low low ahi low low blo boucla_capdac
+xdac avdd dvdd 0 vin vrh vrl vsum sum out low fb low s1s low low low ahi low low blo boucla_capdac
 xladder vrh vrl vrch vrcl 0 boucla_ladder
 xcomp_hi avdd dvdd 0 out vrch strobe comp_hi boucla_comp
 xcomp_lo avdd dvdd 0 out vrcl strobe comp_lo boucla_comp
+xcomp_ov avdd dvdd 0 out_ov vrh vbn comp_ov boucla_ovr
+* The over-range detector's input current must not load OUT at VRH.
+vsense_ov out out_ov dc 0
 
 * wiring between blocks, as in boucla_adc
-cw_out out 0 12f
+cw_out out 0 15f
 cw_bias vbp 0 5f
 cw_biasc vbpc 0 5f
 cw_biasnc vbnc 0 5f
@@ -46,8 +49,10 @@ cw_biasn vbn 0 5f
 * The servo sets OUT through 1 Gohm into 1 F on SUM, so at 1 Hz the loop is
 * open and the gain is v(out) / v(inp, inn).
 vprobe vsum inp dc 0 ac 1
+* The servo's swing is bounded to 0.5 V about VSUM, so that Newton cannot drive SUM
+* far below ground and forward-bias the array's junctions.
 vlevel level 0 1.8
-eservo servo 0 vol='v(vsum) + 100*(v(out) - v(level))'
+eservo servo 0 vol='v(vsum) + 0.5*tanh(200*(v(out) - v(level)))'
 rservo servo sum 1g
 cservo sum 0 1
 
@@ -61,6 +66,10 @@ foreach tag 1p4 1p5 1p6 1p8 2p0 2p1 2p2
   let target = levels[index]
   alter vlevel dc = $&target
   op
+  if index = 6
+    let ovr_input_na = abs(i(vsense_ov)) * 1e9
+    echo "ovr_input_na = $&ovr_input_na"
+  end
   let error = abs(v(out) - target)
   if not (error < 2m)
     echo "servo missed OUT = $&target by $&error V"

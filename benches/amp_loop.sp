@@ -26,6 +26,8 @@ vs1s s1s_source 0 0
 rs1s s1s_source s1s 50
 vs1v s1v_source 0 0
 rs1v s1v_source s1v 50
+vpre pre_source 0 0
+rpre pre_source pre 50
 vahi ahi_source 0 0
 rahi ahi_source ahi 50
 valo alo_source 0 0
@@ -40,13 +42,14 @@ rstrobe strobe_source strobe 50
 * column
 xbias avdd 0 vbp vbpc vbnc vbn boucla_bias
 xamp avdd 0 vsum inn out vbp vbpc vbnc vbn boucla_amp
-xdac avdd dvdd 0 vin vrh vrl vsum sum out smp fb s1o s1s s1v rst ahi alo bhi blo boucla_capdac
+xdac avdd dvdd 0 vin vrh vrl vsum sum out smp fb s1o s1s s1v rst pre ahi alo bhi blo boucla_capdac
 xladder vrh vrl vrch vrcl 0 boucla_ladder
 xcomp_hi avdd dvdd 0 out vrch strobe comp_hi boucla_comp
 xcomp_lo avdd dvdd 0 out vrcl strobe comp_lo boucla_comp
+xcomp_ov avdd dvdd 0 out vrh vbn comp_ov boucla_ovr
 
 * wiring between blocks, as in boucla_adc
-cw_out out 0 12f
+cw_out out 0 15f
 cw_bias vbp 0 5f
 cw_biasc vbpc 0 5f
 cw_biasnc vbnc 0 5f
@@ -60,8 +63,11 @@ vinject inn sum dc 0 ac 0
 iinject 0 sum dc 0 ac 0
 
 * DC servo on OUT, open at AC behind 1e12 H
+* Its swing is bounded to 0.5 V about VSUM. Unbounded, Newton could drive SUM
+* a hundred volts below ground, forward-bias the array's junctions and end in NaN,
+* which it did with the extracted array from OUT = 1.8 V on.
 vlevel level 0 1.8
-eservo servo 0 vol='v(vsum) + 100*(v(out) - v(level))'
+eservo servo 0 vol='v(vsum) + 0.5*tanh(200*(v(out) - v(level)))'
 lservo servo inn 1e12
 
 .control

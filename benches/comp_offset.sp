@@ -1,9 +1,4 @@
 Boucla comparator trip points against VRM +/- 100 mV, ladder included
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../cells/boucla_lvlshift.spice
-.include ../cells/boucla_ladder.spice
-.include ../cells/boucla_comp.spice
 .param vdd=3.3 vddd=1.8
 
 * supplies

@@ -29,14 +29,31 @@ vstart start_source 0 {vddd}
 rstart start_source start 50
 
 * Column and controller
-xadc avdd dvdd 0 vin vrh vrl vsum smp fb s1o s1s s1v rst ahi alo bhi blo strobe comp_hi comp_lo boucla_adc
-xctrl dvdd 0 clk rst_n start comp_hi comp_lo smp fb s1o s1s s1v rst ahi alo bhi blo strobe
+xadc avdd dvdd 0 vin vrh vrl vsum smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe comp_hi comp_lo comp_ov
++ boucla_adc
+xctrl dvdd 0 clk rst_n start comp_hi comp_lo comp_ov smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid boucla_ctrl_cosim
 
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .save i(vavdd) i(vvrh) i(vvrl) i(vvsum)
 .save v(xadc.out) v(xadc.sum) v(xadc.xdac.sd1) v(xadc.xdac.ga) v(xadc.xdac.gb) v(xadc.xdac.g2)
-.tran 5n {t_read + 50n}
+.save v(smp) v(fb) v(s1s) v(strobe)
+* Looser than the configuration's 1e-4, because the conversions are most of CI's
+* time. On the extracted array at tt it gave the same codes at the six convert_all
+* inputs in 61 s of CPU a conversion against 100 s.
+.options reltol=1e-3
+.csparam t_stop={t_read + 50n}
+
+* Run once, then write the capacitor voltages and phase edges for the post script.
+* quit stops batch mode from running the analysis a second time, which d_cosim
+* cannot do.
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n $&t_stop
+wrdata caps.dat v(xadc.xdac.ga) v(xadc.xdac.gb) v(xadc.xdac.g2) v(xadc.xdac.sd1) v(xadc.sum) v(smp) v(fb) v(s1s) v(strobe)
+quit
+.endc
 
 
 * Average supply currents over the conversion
@@ -47,11 +64,8 @@ xctrl dvdd 0 clk rst_n start comp_hi comp_lo smp fb s1o s1s s1v rst ahi alo bhi 
 .meas tran i_vrl avg i(vvrl) from={t_begin} to={t_end}
 .meas tran i_vsum avg i(vvsum) from={t_begin} to={t_end}
 
-* Highest residue and voltage across each capacitor, once the gates are driven
-.meas tran out_max_v max v(xadc.out) from={t_begin + 100n} to={t_end}
-.meas tran c1a_max_v max par('v(xadc.xdac.ga) - v(xadc.xdac.sd1)') from={t_begin + 100n} to={t_end}
-.meas tran c1b_max_v max par('v(xadc.xdac.gb) - v(xadc.xdac.sd1)') from={t_begin + 100n} to={t_end}
-.meas tran c2_max_v max par('v(xadc.xdac.g2) - v(xadc.sum)') from={t_begin + 100n} to={t_end}
+* Highest residue once F has begun
+.meas tran out_max_v max v(xadc.out) from={t_begin + 22*50n} to={t_end}
 
 * Code, read two clocks after the conversion's end, with valid high
 .meas tran valid_level find v(valid) at={t_read}

@@ -1,5 +1,5 @@
 * boucla_capdac: split MOS-capacitor array with its switches and level shifters
-.subckt boucla_capdac avdd dvdd vss vin vrh vrl vsum sum out smp fb s1o s1s s1v rst ahi alo bhi blo
+.subckt boucla_capdac avdd dvdd vss vin vrh vrl vsum sum out smp fb s1o s1s s1v rst pre ahi alo bhi blo
 
 * Capacitor units, in drawn order: dummy C2 C1a C1b C2 C2 C1b C1a C2 dummy
 * Unit nfet_01v8 W=5.4 L=3 gives 125 fF across 1.0 to 1.8 V (cv bench: 122 fF at 1.0 V,
@@ -28,7 +28,7 @@ xrst_sum sum rst vsum vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 xls_smp avdd dvdd vss smp smp_n smp_p boucla_lvlshift
 xls_fb avdd dvdd vss fb fb_n fb_p boucla_lvlshift
 xls_s1o avdd dvdd vss s1o s1o_n s1o_p boucla_lvlshift
-xls_rst avdd dvdd vss rst rst_n rst_p boucla_lvlshift
+xls_pre avdd dvdd vss pre pre_n pre_p boucla_lvlshift
 xls_ahi avdd dvdd vss ahi ahi_n ahi_p boucla_lvlshift
 xls_alo avdd dvdd vss alo alo_n alo_p boucla_lvlshift
 xls_bhi avdd dvdd vss bhi bhi_n bhi_p boucla_lvlshift
@@ -57,10 +57,12 @@ xs1o_ap ga s1o_p out avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45
 xs1o_bn gb s1o_n out vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xs1o_bp gb s1o_p out avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* OUT preset to VRH, rst
+* OUT preset to VRH, pre
 * Holds OUT against the amplifier's few uA of output current with tens of mV to spare.
-xrst_on out rst_n vrh vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrst_op out rst_p vrh avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pre is released as F begins, two clocks after rst, because the amplifier runs open
+* loop once SUM is released and would carry OUT far above VRH.
+xpre_n out pre_n vrh vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre_p out pre_p vrh avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Split DAC, C1a to ahi/alo and C1b to bhi/blo
 * The four gates are the same size, so VRH and VRL see the same load whatever the
@@ -74,16 +76,4 @@ xbhi_p gb bhi_p vrh avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 xblo_n gb blo_n vrl vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xblo_p gb blo_p vrl avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Wire estimates
-* The array is about 60 um long. SUM is kept short and shielded, the gate
-* lines of C1a and C1b are mirrored so that their loads match.
-cw_sum sum vss 4f
-cw_sd1 sd1 vss 4f
-cw_ga ga vss 8f
-cw_gb gb vss 8f
-cw_g2 g2 vss 10f
-cw_out out vss 15f
-cw_vrh vrh vss 20f
-cw_vrl vrl vss 20f
-cw_vin vin vss 15f
 .ends boucla_capdac

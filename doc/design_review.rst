@@ -10,7 +10,12 @@ plainly that nothing covers it yet and which part will.
 
 Findings R1 to R9 come from the first review of the plan. C1 and C2 come from a
 second reading of the plan and the specification, in which nothing was
-simulated.
+simulated. F1 to F5 come from reading the first circuit (netlists, conversion
+waveforms and a clean-clone CI run), and P1 to P9 from a fresh review of the
+plans for the corners, the drawn array, the model and the datasheet. O1 to O4
+come from a fresh review of the over-range plan (doc/overrange.md) against the
+specification, in which the reviewer ran short transients of the first
+detector on the amplifier, bias and array.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +34,9 @@ simulated.
      - Budget lines of 0.05 % for C1a:C1b and for C1:C2, interleaved units
        (C2 C1a C1b C2 C2 C1b C1a C2 between dummies) with mirrored gate lines.
        The model takes C1a, C1b and C2 separately.
-     - Not yet covered. The array's schematic is interleaved, but model_dnl
-       and the drawn array, which measure the ratios, are not built.
+     - cap_ratio on the extracted array (boucla_capdac.toml, 10 seeds at every
+       corner, 0.05 % on each ratio). model_dnl, which takes the three
+       capacitors separately, is not built yet.
    * - R2
      - The settling allowance was divided by full scale, not by the step, and
        the model had no settling term, so model_dnl would pass a circuit that
@@ -38,8 +44,8 @@ simulated.
      - Serious
      - Settling is designed to 0.1 LSB at ss and the settle bench prints the
        error as a share of the step, for the model's radix term.
-     - settle at tt, ss and ff (error_lsb and share). The model's use of the
-       share is not built yet.
+     - settle at tt, ss and ff on the extracted array (error_lsb and share).
+       The model's use of the share is not built yet.
    * - R3
      - The comparators were strobed while C1 sampled OUT, so their kickback
        (about 6 mV on OUT) was sampled onto C1 each cycle.
@@ -47,7 +53,8 @@ simulated.
      - s1v opens first and the strobe fires in the following gap, while C1 is
        isolated.
      - The controller's Icarus test asserts that strobe never overlaps s1v.
-       convert runs the real comparators. agree is not built yet.
+       convert and overrange run the real comparators. agree is not built
+       yet.
    * - R4
      - An on nfet_g5v0d10v5 in the .noise path reads negative thermal noise,
        so the noise figure would read low or nan.
@@ -103,9 +110,149 @@ simulated.
    * - C2
      - With VIN = 2.2 V every digit is 2 and a positive input offset doubles
        each cycle: +3 LSB ends near 2.8 V on OUT, 2.4 V across a 1.8 V oxide.
+       convert at ff with vin = 2.2023 V showed it on the schematic (OUT at
+       3.30 V, 2.79 V across the capacitors).
      - Serious
-     - A clamp on OUT just above VRH that does not disturb settling at 2.2 V,
-       checked with the largest positive offset at 3.6 V.
-     - Not yet covered. convert at ff with vin = 2.2023 V showed the case on the
-       schematic (OUT at 3.30 V, 2.79 V across the capacitors). The clamp and
-       its row are not built, and the case stands in the pending list.
+     - An over-range detector and a controller hold in place of the clamp
+       (P1, O1 to O4, doc/overrange.md).
+     - overrange at tt, ss and ff; ovr_threshold; the controller's Icarus
+       test.
+   * - F1
+     - bias_start ramped the supply over 10 us and clipped its figure at zero,
+       so it read 0 us at every corner and never exercised the start-up
+       circuit.
+     - Moderate
+     - A 1 us ramp, a second start from the zero-current state (the core's
+       gates held at the rails by .ic), the figure taken from the supply's
+       90 % point and not clipped, and a planted start-up fault.
+     - bias_start at tt, ss and ff, and the planted fault
+       bias_startup_sense_on_vbp.
+   * - F2
+     - settle read -0.41 LSB at ff, but both steps ended about 0.3 mV below
+       their 10 us value whatever their direction, a common drift from leakage
+       at 70 C and not settling.
+     - Moderate
+     - The drift over the last 5 us is printed as its own figure, and the row
+       is judged against the drift-corrected final value, with the
+       uncorrected error printed beside it.
+     - settle at tt, ss and ff on the extracted array.
+   * - F3
+     - OUT ran open loop from 2.2 V to about 2.48 V in the two clocks between
+       the release of rst and the start of F.
+     - Moderate
+     - The OUT preset has its own signal, pre, released as F begins.
+     - The controller's Icarus test (pre in the clock-by-clock schedule);
+       convert's out_max_v and capacitor figures.
+   * - F4
+     - C1a and C1b carried 1.814 to 1.816 V at each DAC switching and up to
+       1.84 V at the start of F.
+     - Minor
+     - The start of F is F3. The rest is charge injection of the DAC
+       transmission gate at VRH onto the gate line in the one-clock gap after
+       the DAC opens, while the gate line and sd1 both float. It lasts one
+       clock and is reported as the transient peak.
+     - cap_voltage (end of each phase from F on, 1.85 V) and cap_peak on
+       convert, and the same two figures on overrange.
+   * - F5
+     - comp_offset and the controller's wrapper named the kit by an absolute
+       path.
+     - Minor
+     - Both take the kit from signoff's header.
+     - Every bench runs through signoff.
+   * - P1
+     - A clamp on OUT does not limit the capacitors as planned. Once OUT is
+       held at Vc, SUM falls by about half the excess and C2 settles near
+       2 Vc - VRH - VSUM, 1.90 V for a clamp at VRH + 50 mV.
+     - Serious
+     - An over-range detector and a controller hold. The capacitor row is
+       judged from phase F on, and the input's absolute limit is VSUM + 1.85 V
+       = 2.25 V.
+     - overrange_cap_voltage and overrange_cap_peak.
+   * - P2
+     - No bench would see a limit loading OUT at 2.2 V. 1 nA there takes the
+       gain to about 63 dB at ff.
+     - Serious
+     - The detector sits on OUT in amp_dc, amp_loop and settle, its input
+       current at 2.2 V is a row, and settle has a case that ends at 2.2 V.
+     - ovr_load (amp_dc), amp_gain, amp_pm, settle.
+   * - P3
+     - The drawn array's configuration had no locked corners.
+     - Serious
+     - A locked boucla_capdac.limits.toml with the three corners, and `make
+       check` runs every configuration in signoff/.
+     - signoff's lock check in CI.
+   * - P4
+     - CI time came to about 270 CPU-min with every conversion planned.
+     - Serious
+     - convert_mc cut to 3 seeds at one input, overrange to one run of four
+       conversions, cap_ratio to 10 seeds, and reltol = 1e-3 on convert and
+       overrange, where the six convert_all inputs gave the same codes in 61 s
+       of CPU a conversion against 100 s.
+     - The CPU time of the whole CI run, in the README.
+   * - P5
+     - The planned model fault could not be caught, because the array is
+       simulated from its layout.
+     - Serious
+     - The model fault goes into a schematic block that the model reads.
+     - Not yet covered. The model is not built.
+   * - P6
+     - The conversion after an over-range one was held only to the ±12 LSB
+       convert limit.
+     - Moderate
+     - The two mid-scale conversions after the out-of-range ones must agree
+       within 1 LSB.
+     - overrange_recovery.
+   * - P7
+     - An unclipped bias_start figure could be negative, and a core that never
+       started printed nothing.
+     - Moderate
+     - The figure is taken from the supply's 90 % point on a 1 us ramp, and a
+       core that never starts prints the window's length.
+     - bias_start.
+   * - P8
+     - A crossing kept as a row needs its corner in a CI configuration.
+     - Moderate
+     - Supply crossings as `at` on a locked corner; the others listed.
+     - make crossings and doc/crossings.md.
+   * - P9
+     - The D(9) term was budgeted at one sigma, where the worst of ten seeds is
+       1.8 to 2.6 sigma.
+     - Moderate
+     - The budget takes 0.10 to 0.15 LSB, and the total stays under 0.5 LSB.
+     - Not yet covered. model_dnl is not built.
+   * - O1
+     - The first detector, a dynamic comparator with a skewed pair four times
+       boucla_comp's, tripped at 23 to 31 mV above VRH in the loop, where the
+       skew alone gave 3 to 4 mV. Its kickback pulled OUT down 55 to 75 mV at
+       each strobe while the VRH pin hardly moved. At ff an input of 2.228 V
+       passed F, was doubled in A(1), and put 1.856 V across C2.
+     - Serious
+     - A static two-stage detector with no kickback. Its pair runs in weak
+       inversion with a 25/20 width ratio, about 10 mV at tt. ovr_offset
+       measures the DC threshold with 30 seeds at every corner, held between 0
+       and 20 mV, which leaves 10 mV for the amplifier's offset under 1.85 V.
+     - ovr_threshold, overrange.
+   * - O2
+     - overrange's 2.205 V input does not reach the worst case, an input just
+       under the threshold in F that A(1) doubles. An H(8) trip enters the hold
+       only in the closing clock.
+     - Moderate
+     - The worst case is bounded by 1.8 V + 2t + Vos, held by the ovr_threshold
+       ceiling with amp_offset reported beside it. The H(8) case leaves C1 and
+       C2 at the last residue less VSUM, within the same bound, and
+       doc/overrange.md says so.
+     - ovr_threshold, amp_offset, and the controller's Icarus test, which trips
+       in F, in H(2) to H(5) and in H(8).
+   * - O3
+     - ovr_offset as planned took 27 to 52 s of CPU a search, 41 to 78 CPU-min
+       for 90 runs.
+     - Moderate
+     - The static detector is measured by two DC sweeps, about 9 s a run.
+     - The CPU time of the CI run, in the README.
+   * - O4
+     - The first detector's kick had not died out when C1 sampled OUT in H,
+       71 uV at 2.2 V and 8 uV at 1.6 V, a level-dependent term of about
+       0.02 LSB of DNL that nothing modelled.
+     - Minor
+     - The static detector has no kick.
+     - Nothing further is needed.

@@ -6,7 +6,9 @@
 // opens in each H, and the digit D = comp_hi + comp_lo is taken on the edge that
 // ends the strobe (comp_hi alone thus counts as D = 1, which keeps the residue
 // nearest mid-range). The nine digits are shift-added into code, which changes
-// only while valid is low.
+// only while valid is low. The static over-range detector is sampled at clock 31
+// of every round, late in F and in the middle of H. Once it trips, every later
+// round holds OUT and SUM at their reset levels and every later digit is 2.
 
 `timescale 1ns / 1ps
 
@@ -16,12 +18,14 @@ module boucla_ctrl (
     input  logic       start,
     input  logic       comp_hi,
     input  logic       comp_lo,
+    input  logic       comp_ov,
     output logic       smp,
     output logic       fb,
     output logic       s1o,
     output logic       s1s,
     output logic       s1v,
     output logic       rst,
+    output logic       pre,
     output logic       ahi,
     output logic       alo,
     output logic       bhi,
@@ -37,6 +41,7 @@ module boucla_ctrl (
     localparam logic [3:0] DoneRound = 4'd9;
     localparam logic [5:0] FirstRoundEnd = 6'd31;
     localparam logic [5:0] RoundEnd = 6'd43;
+    localparam logic [5:0] OverCheck = 6'd31;
 
     logic       busy, busy_next;
     logic [3:0] round, round_next;
@@ -45,6 +50,7 @@ module boucla_ctrl (
     logic [1:0] digit;
     logic [1:0] decision;
     logic [9:0] partial;
+    logic       over, holding;
 
     always_comb begin
         busy_next = busy;
@@ -61,32 +67,43 @@ module boucla_ctrl (
     end
 
     // Switch pattern of the step being entered
-    logic in_sample, in_cycle, dac_on;
-    logic smp_next, fb_next, s1o_next, s1s_next, s1v_next, rst_next, strobe_next;
+    logic in_sample, in_cycle, in_done, dac_on, new_round, holding_next;
+    logic smp_next, fb_next, s1o_next, s1s_next, s1v_next, rst_next, pre_next;
+    logic strobe_next, check_next;
 
     always_comb begin
         in_sample = busy_next && round_next == 4'd0;
         in_cycle = busy_next && round_next != 4'd0 && round_next <= LastRound;
+        in_done = busy_next && round_next == DoneRound;
 
-        rst_next = in_sample && tick_next <= 6'd19;
+        // holding starts with the round after the detector trips
+        new_round = round_next != round || !busy;
+        holding_next = in_sample ? 1'b0 : (new_round ? over : holding);
+
+        rst_next = (in_sample && tick_next <= 6'd19) || (holding_next && (in_cycle || in_done));
+        pre_next = (in_sample && tick_next <= 6'd21) || (holding_next && (in_cycle || in_done));
         smp_next = in_sample && tick_next >= 6'd1 && tick_next <= 6'd20;
-        s1s_next = in_sample || (in_cycle && tick_next <= 6'd19);
-        dac_on = in_cycle && tick_next >= 6'd1 && tick_next <= 6'd20;
-        s1v_next = in_cycle && tick_next >= 6'd22 && tick_next <= 6'd41;
-        s1o_next = (in_sample || in_cycle) && tick_next >= 6'd22;
+        s1s_next = in_sample || (in_cycle && (tick_next <= 6'd19 || holding_next))
+                || (holding_next && in_done);
+        dac_on = in_cycle && !holding_next && tick_next >= 6'd1 && tick_next <= 6'd20;
+        s1v_next = in_cycle && !holding_next && tick_next >= 6'd22 && tick_next <= 6'd41;
+        s1o_next = (in_sample && tick_next >= 6'd22) || (in_cycle && (tick_next >= 6'd22 || holding_next));
         fb_next = s1o_next || in_cycle;
         strobe_next = (in_sample && tick_next == FirstRoundEnd)
                    || (in_cycle && tick_next == RoundEnd);
+        check_next = (in_sample || in_cycle) && tick_next == OverCheck;
     end
 
-    assign decision = {1'b0, comp_hi} + {1'b0, comp_lo};
+    assign decision = over ? 2'd2 : {1'b0, comp_hi} + {1'b0, comp_lo};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy <= 1'b0;
             round <= 4'd0;
             tick <= 6'd0;
-            {smp, fb, s1o, s1s, s1v, rst, strobe} <= '0;
+            {smp, fb, s1o, s1s, s1v, rst, pre, strobe} <= '0;
+            over <= 1'b0;
+            holding <= 1'b0;
             {ahi, alo, bhi, blo} <= '0;
             digit <= 2'd0;
             partial <= '0;
@@ -103,7 +120,16 @@ module boucla_ctrl (
             s1s <= s1s_next;
             s1v <= s1v_next;
             rst <= rst_next;
+            pre <= pre_next;
             strobe <= strobe_next;
+            holding <= holding_next;
+
+            // Over-range, sampled once a round
+            if (in_sample && tick_next == 6'd0) begin
+                over <= 1'b0;
+            end else if (check_next && comp_ov) begin
+                over <= 1'b1;
+            end
 
             // DAC halves from the digit of the last strobe
             ahi <= dac_on && digit != 2'd0;

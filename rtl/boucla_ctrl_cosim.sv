@@ -11,26 +11,27 @@
 // | 2   | start    | s1o        |
 // | 3   | comp_hi  | s1s        |
 // | 4   | comp_lo  | s1v        |
-// | 5   |          | rst        |
-// | 6   |          | ahi        |
-// | 7   |          | alo        |
-// | 8   |          | bhi        |
-// | 9   |          | blo        |
-// | 10  |          | strobe     |
-// | 11  |          | code[0]    |
+// | 5   | comp_ov  | rst        |
+// | 6   |          | pre        |
+// | 7   |          | ahi        |
+// | 8   |          | alo        |
+// | 9   |          | bhi        |
+// | 10  |          | blo        |
+// | 11  |          | strobe     |
+// | 12  |          | code[0]    |
 // | ... |          | ...        |
-// | 20  |          | code[9]    |
-// | 21  |          | valid      |
+// | 21  |          | code[9]    |
+// | 22  |          | valid      |
 
 `timescale 1ns / 1ps
 
 module boucla_ctrl_cosim (
-    input  wire [0:4]  inputs,
-    output wire [0:21] outputs
+    input  wire [0:5]  inputs,
+    output wire [0:22] outputs
 );
 
     wire [9:0] code;
-    wire [0:21] settled;
+    wire [0:22] settled;
 
     // d_cosim keeps its own copy of the last value sent on each output and
     // never initialises it, so a first change that matches the stale copy is
@@ -52,22 +53,24 @@ module boucla_ctrl_cosim (
         .start(inputs[2]),
         .comp_hi(inputs[3]),
         .comp_lo(inputs[4]),
+        .comp_ov(inputs[5]),
         .smp(settled[0]),
         .fb(settled[1]),
         .s1o(settled[2]),
         .s1s(settled[3]),
         .s1v(settled[4]),
         .rst(settled[5]),
-        .ahi(settled[6]),
-        .alo(settled[7]),
-        .bhi(settled[8]),
-        .blo(settled[9]),
-        .strobe(settled[10]),
+        .pre(settled[6]),
+        .ahi(settled[7]),
+        .alo(settled[8]),
+        .bhi(settled[9]),
+        .blo(settled[10]),
+        .strobe(settled[11]),
         .code(code),
-        .valid(settled[21])
+        .valid(settled[22])
     );
 
-    assign settled[11:20] = {code[0], code[1], code[2], code[3], code[4],
+    assign settled[12:21] = {code[0], code[1], code[2], code[3], code[4],
                               code[5], code[6], code[7], code[8], code[9]};
 
 endmodule

@@ -2,6 +2,7 @@ import pytest
 
 from tools import codes
 from tools.measures import LSB, MeasureError
+from tests.test_capstress import LATE_IN_H, conversion, write
 
 
 @pytest.mark.parametrize("vin, code", [
@@ -41,10 +42,9 @@ def test_power_counts_sourced_current_as_positive():
     assert codes.power_watts([(3.3, -30e-6), (2.2, -4e-6), (1.4, 4e-6)]) == pytest.approx(99e-6 + 8.8e-6 - 5.6e-6)
 
 
-def log_text(code, vin=1.8, valid=True, caps=(1.75, 1.81, 1.62)):
+def log_text(code, vin=1.8, valid=True):
     lines = [f"bit{bit} = {1.8 if code >> bit & 1 else 0.0}" for bit in range(10)]
     lines.append(f"valid_level = {1.8 if valid != 'low' else 0.0}")
-    lines += [f"{name} = {volts}" for name, volts in zip(("c1a_max_v", "c1b_max_v", "c2_max_v"), caps)]
     lines += [f"vin_v = {vin}", "vdd_v = 3.3", "vddd_v = 1.8", "vrh_v = 2.2", "vrl_v = 1.4", "vsum_v = 0.4",
               "i_avdd = -3e-05", "i_vrh = -4e-06", "i_vrl = 4e-06", "i_vsum = 1e-07"]
     if valid is False:
@@ -52,21 +52,28 @@ def log_text(code, vin=1.8, valid=True, caps=(1.75, 1.81, 1.62)):
     return "\n".join(lines) + "\n"
 
 
-def test_main_prints_error_and_power(tmp_path, capsys):
+def run_folder(tmp_path, text):
+    """A run's log with the capacitor waveforms beside it."""
+    write(tmp_path / "caps.dat", conversion(c2=[LATE_IN_H]))
     path = tmp_path / "run.log"
-    path.write_text(log_text(515, vin=1.8 + 3 * LSB))
+    path.write_text(text)
+    return path
+
+
+def test_main_prints_error_and_power(tmp_path, capsys):
+    path = run_folder(tmp_path, log_text(515, vin=1.8 + 3 * LSB))
     assert codes.main(["codes", str(path)]) == 0
     out = capsys.readouterr().out
     assert "code = 515" in out
     assert "error_lsb = 1" in out
     power = float(out.split("power_mw = ")[1].split()[0])
     assert power == pytest.approx((3.3 * 30e-6 + 2.2 * 4e-6 - 1.4 * 4e-6 - 0.4 * 1e-7) * 1e3)
-    assert "cap_max_v = 1.81" in out
+    assert "cap_end_max_v = 1.84" in out
+    assert "cap_peak_v = 1.84" in out
 
 
 def test_main_fails_on_a_failed_or_missing_measure(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text(log_text(511, valid=False))
+    path = run_folder(tmp_path, log_text(511, valid=False))
     with pytest.raises(MeasureError):
         codes.main(["codes", str(path)])
     path.write_text(log_text(511, valid="low"))
@@ -77,9 +84,8 @@ def test_main_fails_on_a_failed_or_missing_measure(tmp_path):
         codes.main(["codes", str(path)])
 
 
-@pytest.mark.parametrize("caps, highest", [((1.9, 1.2, 1.1), "1.9"), ((1.1, 1.2, 1.9), "1.9"), ((1.2, 1.9, 1.1), "1.9")])
-def test_highest_capacitor_voltage_in_any_order(tmp_path, capsys, caps, highest):
+def test_main_fails_without_the_capacitor_waveforms(tmp_path):
     path = tmp_path / "run.log"
-    path.write_text(log_text(511, caps=caps))
-    codes.main(["codes", str(path)])
-    assert f"cap_max_v = {highest}" in capsys.readouterr().out
+    path.write_text(log_text(511))
+    with pytest.raises(MeasureError):
+        codes.main(["codes", str(path)])

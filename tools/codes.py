@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Code error and average power of one conversion, from the convert bench's log."""
+"""Code error, average power and capacitor voltages of one conversion, from the convert bench's run."""
 
 import math
 import sys
 
+from tools import capstress
 from tools.measures import LSB, MeasureError, read_values, run_log
 
 BITS = 10
@@ -49,8 +50,10 @@ def power_watts(supplies):
 
 def main(argv):
     names = [f"bit{bit}" for bit in range(BITS)]
-    names += ["c1a_max_v", "c1b_max_v", "c2_max_v", "valid_level", "vin_v", "vdd_v", "vddd_v", "vrh_v", "vrl_v", "vsum_v", "i_avdd", "i_vrh", "i_vrl", "i_vsum"]
-    values = read_values(run_log(argv).read_text(), names)
+    names += ["valid_level", "vin_v", "vdd_v", "vddd_v", "vrh_v", "vrl_v", "vsum_v", "i_avdd", "i_vrh", "i_vrl", "i_vsum"]
+    log = run_log(argv)
+    values = read_values(log.read_text(), names)
+    end_max, peak, _ = capstress.stress(capstress.read_table(log.parent / "caps.dat"), values["vddd_v"])
     if code_from_levels([values["valid_level"]] + [0.0] * (BITS - 1), values["vddd_v"]) != 1:
         raise MeasureError("valid is low where the code is read, so the conversion never finished")
     code = code_from_levels([values[f"bit{bit}"] for bit in range(BITS)], values["vddd_v"])
@@ -60,7 +63,8 @@ def main(argv):
     print(f"ideal_code = {ideal_code(values['vin_v'])}")
     print(f"error_lsb = {code - ideal_code(values['vin_v'])}")
     print(f"power_mw = {power * 1e3:.6g}")
-    print(f"cap_max_v = {max(values[name] for name in ('c1a_max_v', 'c1b_max_v', 'c2_max_v')):.6g}")
+    print(f"cap_end_max_v = {end_max:.6g}")
+    print(f"cap_peak_v = {peak:.6g}")
     return 0
 
 

@@ -8,13 +8,15 @@ module tb_boucla_ctrl;
     localparam int FirstAmplify = 32;
     localparam int Round = 44;
     localparam real Lsb = 0.8 / 1024.0;
+    localparam real OverThreshold = 2.212;
 
     logic clk = 1'b0;
     logic rst_n;
     logic start = 1'b0;
     logic comp_hi = 1'bx;
     logic comp_lo = 1'bx;
-    logic smp, fb, s1o, s1s, s1v, rst, ahi, alo, bhi, blo, strobe, valid;
+    logic comp_ov = 1'bx;
+    logic smp, fb, s1o, s1s, s1v, rst, pre, ahi, alo, bhi, blo, strobe, valid;
     logic [9:0] code;
 
     boucla_ctrl dut (
@@ -23,12 +25,14 @@ module tb_boucla_ctrl;
         .start(start),
         .comp_hi(comp_hi),
         .comp_lo(comp_lo),
+        .comp_ov(comp_ov),
         .smp(smp),
         .fb(fb),
         .s1o(s1o),
         .s1s(s1s),
         .s1v(s1v),
         .rst(rst),
+        .pre(pre),
         .ahi(ahi),
         .alo(alo),
         .bhi(bhi),
@@ -38,11 +42,11 @@ module tb_boucla_ctrl;
         .valid(valid)
     );
 
-    wire [21:0] outputs = {smp, fb, s1o, s1s, s1v, rst, ahi, alo, bhi, blo, strobe, code, valid};
+    wire [22:0] outputs = {smp, fb, s1o, s1s, s1v, rst, pre, ahi, alo, bhi, blo, strobe, code, valid};
 
     // $isunknown of an all-zero concatenation reads 1 in Icarus 13, so x and z
     // are found through the reduction XOR instead.
-    function automatic bit unknown(logic [21:0] value);
+    function automatic bit unknown(logic [22:0] value);
         return (^value) === 1'bx;
     endfunction
 
@@ -60,6 +64,14 @@ module tb_boucla_ctrl;
         end
     endtask
 
+    // step is the clock within the current conversion, counted from the first
+    // clock with start high, or -1 while idle.
+    int step = -1;
+    bit have_result = 1'b0;
+    logic [9:0] last_code = '0;
+    int hold_from = 99;
+    bit silent_after_trip = 1'b0;
+
     // Residue and comparator model
     // OUT follows the charge equations with ideal capacitors, and the DAC
     // level comes from the switches the controller actually closed.
@@ -72,11 +84,17 @@ module tb_boucla_ctrl;
     int hi_only = 0;
     bit dac_fault = 1'b0;
 
+    real out_max = 0.0;
+
     always @(negedge smp) out = vin;
+
+    // OUT is preset to VRH, at the start of S and while the over-range hold lasts
+    always @(posedge pre) out = 2.2;
 
     always @(negedge s1s) begin
         if ((ahi ^ alo) && (bhi ^ blo)) begin
             out = 2.0 * out - ((ahi ? 2.2 : 1.4) + (bhi ? 2.2 : 1.4)) / 2.0;
+            if (out > out_max) out_max = out;
         end else if (rst_n && fb) begin
             dac_fault = 1'b1;
         end
@@ -88,8 +106,12 @@ module tb_boucla_ctrl;
         #5;
         comp_hi = out > 1.9 + offset_hi;
         comp_lo = out > 1.7 + offset_lo;
+        if (hold_from != 99 && silent_after_trip) begin
+            comp_hi = 1'b0;
+            comp_lo = 1'b0;
+        end
         if (digit_count < 16) begin
-            digits[digit_count] = comp_hi + comp_lo;
+            digits[digit_count] = hold_from != 99 ? 2 : comp_hi + comp_lo;
         end
         digit_count++;
         if (comp_hi && !comp_lo) hi_only++;
@@ -101,12 +123,31 @@ module tb_boucla_ctrl;
         comp_lo = 1'bx;
     end
 
+    // Over-range detector, and the round from which the hold is expected
+
+    function automatic int round_of(int n);
+        if (n < FirstAmplify) return 0;
+        if (n >= Length - 1) return 9;
+        return 1 + (n - FirstAmplify) / Round;
+    endfunction
+
+    // The detector is static, but its level is known only in the clock before
+    // the edge that enters clock 31 of a round, so a sample at any other edge
+    // turns up as x in the switches or the code.
+    function automatic bit checked_at(int n);
+        return n == 31 || (n >= FirstAmplify && n < Length - 1 && (n - FirstAmplify) % Round == 31);
+    endfunction
+
+    always @(negedge clk) begin
+        if (step >= 0 && checked_at(step + 1)) begin
+            comp_ov = out > OverThreshold;
+            if (comp_ov && hold_from == 99) hold_from = round_of(step + 1) + 1;
+        end else begin
+            comp_ov = 1'bx;
+        end
+    end
+
     // Expected schedule
-    // step is the clock within the current conversion, counted from the first
-    // clock with start high, or -1 while idle.
-    int step = -1;
-    bit have_result = 1'b0;
-    logic [9:0] last_code = '0;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -118,6 +159,10 @@ module tb_boucla_ctrl;
         end else begin
             if (step == Length - 1) have_result = 1'b1;
             step = start ? 0 : -1;
+            if (step == 0) begin
+                hold_from = 99;
+                out_max = 0.0;
+            end
         end
     end
 
@@ -125,11 +170,12 @@ module tb_boucla_ctrl;
         return n >= low && n <= high;
     endfunction
 
-    // {smp, fb, s1o, s1s, s1v, rst, strobe, dac} at clock n of a conversion
-    function automatic logic [7:0] expected(int n);
-        bit e_smp, e_fb, e_s1o, e_s1s, e_s1v, e_rst, e_strobe, e_dac;
+    // {smp, fb, s1o, s1s, s1v, rst, pre, strobe, dac} at clock n of a conversion
+    function automatic logic [8:0] expected(int n);
+        bit e_smp, e_fb, e_s1o, e_s1s, e_s1v, e_rst, e_pre, e_strobe, e_dac;
         int a;
         e_rst = between(n, 0, 19);
+        e_pre = between(n, 0, 21);
         e_smp = between(n, 1, 20);
         e_fb = between(n, 22, 383);
         e_s1o = between(n, 22, 31);
@@ -145,7 +191,13 @@ module tb_boucla_ctrl;
             if (between(n, a + 22, a + 43)) e_s1o = 1'b1;
             if (n == a + 43) e_strobe = 1'b1;
         end
-        return {e_smp, e_fb, e_s1o, e_s1s, e_s1v, e_rst, e_strobe, e_dac};
+        if (n >= 0 && round_of(n) >= hold_from) begin
+            {e_rst, e_pre, e_s1s} = 3'b111;
+            {e_dac, e_s1v} = 2'b00;
+            e_fb = n < Length - 1;
+            e_s1o = n < Length - 1;
+        end
+        return {e_smp, e_fb, e_s1o, e_s1s, e_s1v, e_rst, e_pre, e_strobe, e_dac};
     endfunction
 
     // Per-conversion error counts, reported when the conversion ends
@@ -168,8 +220,8 @@ module tb_boucla_ctrl;
 
     int last_digit;
     bit dac_ok;
-    logic [7:0] want;
-    logic [7:0] got;
+    logic [8:0] want;
+    logic [8:0] got;
 
     always @(negedge clk) begin
         if (checking) begin
@@ -179,7 +231,7 @@ module tb_boucla_ctrl;
             end
 
             want = expected(step);
-            got = {smp, fb, s1o, s1s, s1v, rst, strobe, dac};
+            got = {smp, fb, s1o, s1s, s1v, rst, pre, strobe, dac};
             if (got !== want) begin
                 schedule_errors++;
                 if (first_step_error < 0) first_step_error = step;
@@ -320,6 +372,33 @@ module tb_boucla_ctrl;
         check(hi_only > 0, "crossed offsets gave no comp_hi without comp_lo");
         offset_hi = 0.0;
         offset_lo = 0.0;
+
+        // Over range: the detector trips in F or in a later H, OUT and SUM are held
+        // from the next round on, every later digit is 2, and a residue that passed
+        // the detector has been doubled only once more
+        begin : over_range
+            real over_levels[0:6];
+            over_levels = '{2.205, 2.25, 2.3, 2.2 + 0.5 * Lsb, 2.2 + 4.0 * Lsb, 2.5, 2.2 + 0.08 * Lsb};
+            // The last level trips only in H(8), so the hold starts in the closing clock
+            foreach (over_levels[i]) begin
+                convert(over_levels[i], $sformatf("over range, vin %.6f V", over_levels[i]));
+                check(hold_from <= 9, $sformatf("over range, vin %.6f V: the column was never held", over_levels[i]));
+                check(out_max <= 2.2 + 2.0 * (OverThreshold - 2.2) || out_max <= over_levels[i],
+                      $sformatf("over range, vin %.6f V: residue reached %.4f V", over_levels[i], out_max));
+            end
+            check(hold_from == 9, $sformatf("over range just above VRH: hold from round %0d, 9 expected", hold_from));
+
+            // Digits after the trip are 2 whatever the comparators say
+            silent_after_trip = 1'b1;
+            convert(2.205, "over range, comparators low after the trip");
+            check(hold_from <= 9, "over range, comparators low: the column was never held");
+            silent_after_trip = 1'b0;
+            convert(2.2, "full scale, no trip");
+            check(hold_from == 99, "full scale: the detector tripped at VRH");
+            convert(1.8052, "mid-scale after over range");
+            convert(1.3, "under range");
+            convert(1.8052, "mid-scale after under range");
+        end
 
         // Back to back while start is high, then start drops mid-conversion
         begin : back_to_back

@@ -4,7 +4,13 @@ Each failure met while building the column, with its cause and the fix taken. Th
 
 ## Column
 
-**Above full scale the residue runs away.** With vin = 2.2023 V, 3 LSB above VRH, every digit is 2 and the excess over VRH doubles each cycle. At ff the convert bench saw OUT reach 3.30 V and 2.79 V across C1a, C1b and C2, far beyond the 1.8 V oxide. The code itself saturates correctly at 1022, so no convert row catches it. A passive clamp that starts just above VRH would load OUT while it sits at VRH in normal operation, so the fix needs an active clamp. It is not built yet and stands in signoff/pending.
+**Above full scale the residue runs away.** With vin = 2.2023 V, 3 LSB above VRH, every digit is 2 and the excess over VRH doubles each cycle. At ff the convert bench saw OUT reach 3.30 V and 2.79 V across C1a, C1b and C2, far beyond the 1.8 V oxide. The code itself saturates correctly at 1022, so no convert row catches it. A passive clamp that starts just above VRH would load OUT while it sits at VRH in normal operation. The column now has an over-range detector, and the controller holds OUT and SUM at their reset levels once it trips (doc/overrange.md).
+
+**The first over-range detector tripped at 23 to 31 mV above VRH, where 12 mV was designed.** It was a double-tail comparator like boucla_comp with a skewed pair four times the size. Its kickback pulled OUT down by 55 to 75 mV at each strobe while the VRH pin, behind 100 ohm, hardly moved, so the kick and not the skew set the threshold. An input of 2.228 V at ff then put 1.856 V across C2 before the detector tripped. The detector is now a static two-stage comparator with no kickback, whose threshold ovr_offset measures as a DC figure.
+
+**OUT ran open-loop from 2.2 V to about 2.48 V before F.** One signal, rst, released both the SUM reset and the OUT preset two clocks before F, and with SUM released the amplifier runs open loop. At the start of F every gate then jumped to 2.48 V and C1a saw 1.84 V. The OUT preset is now its own signal, pre, released as F begins.
+
+**C1a carried 1.816 V for one clock after each DAC opening.** The DAC transmission gate at VRH, whose PMOS half dominates near 2.2 V, injects charge onto the gate line as it opens, in the one-clock gap where both the gate line and sd1 float (convert at tt, vin = 1.5 V, round 3). The excess lasts one clock, ends when s1o and s1v close, and stays well under 1.85 V, so it is reported as the transient peak beside the capacitor-voltage row, which is judged at the end of each phase.
 
 ## Residue amplifier and bias
 
@@ -23,6 +29,8 @@ Each failure met while building the column, with its cause and the fix taken. Th
 **The operating point for .noise did not converge.** The deck now gives .nodeset on OUT and SUM.
 
 **bias_start read 71 us on a circuit that had settled.** In ngspice control code `>` inside `let` is output redirection, not a comparison. The comparisons are now made inside `if`.
+
+**amp_loop's operating points failed with the extracted array.** In phase F from OUT = 1.8 V on, at ss with the default gmin and at tt with a gmin of 1e-11 S, gmin and source stepping failed and the solution was NaN. The DC servo was an unbounded controlled source, v(vsum) + 100 (OUT - target), so a Newton step with OUT far off put SUM a hundred volts below ground and forward-biased the junctions on SUM. The servo in amp_loop and amp_dc is now bounded to 0.5 V about VSUM by a tanh with the same slope at the solution.
 
 ## Comparators, ladder and level shifter
 
@@ -48,6 +56,8 @@ Each failure met while building the column, with its cause and the fix taken. Th
 
 **A declaration `rst_n = 0` gives no falling edge**, so the testbench never reset the controller. The testbench drives rst_n from x to 0 at 1 ns.
 
+**A deck with a .control block ran its transient twice.** In batch mode ngspice runs the control block first and then the deck's analysis, so a .tran line and a control `run` simulate twice, and d_cosim refuses the second run with "This VVP simulation has already run". convert and overrange run `tran` inside the control block and end it with `quit`.
+
 **A missing or stale vvp only prints a port-count warning**, and every output then stays at 0. The convert bench reads the code only where valid is high, so such a run gives no figure.
 
 ## Benches
@@ -55,3 +65,7 @@ Each failure met while building the column, with its cause and the fix taken. Th
 **Measure results cannot bound another measure's window.** The first convert deck averaged the supply currents from a measured reset time to a measured valid time, and ngspice refused the deck. The window is now fixed by the controller's schedule, from clock 0 (225 ns) to clock 385.
 
 **A measure named like a node was taken for a reused failed measure.** The convert deck named its code measures code0 to code9, the same as the nodes, so one failed measure voided the run. They are now bit0 to bit9.
+
+**bias_start read 0 us at every corner.** The supply ramped over 10 us and the figure was clipped at zero, so the start-up circuit was never shown at work. The bench now ramps the supply in 1 us and adds a case that starts with the supply up and the core in its zero-current state (vbp and vbpc at AVDD, vbn and vbnc at VSS, set by .ic). The figure is the worse of the two cases and is not clipped. A core that never starts reads the window's length. With the start-up's sense device wired to vbp (tests/faults/bias_startup_sense_on_vbp.patch) the core stays off in both cases at tt, ss and ff.
+
+**settle read -0.41 LSB at ff, mostly from drift.** OUT keeps rising through the whole 10 us hold, by the same amount after a rising and a falling step, so the value at 10 us was not a final value. At the project's reltol of 1e-4 the simulator also let OUT wander by a few tenths of a mV over the hold, as much as the drift itself, so the deck now runs at reltol=1e-5, which gives the same waveform as 1e-6. The drift is 0.10 LSB every 5 us at tt and ss and 0.33 LSB at ff. The bench now also reads OUT 5 us before the end, carries that drift back in a straight line to the end of the 1 us phase and judges the error against the corrected value, which reads under 0.02 LSB at tt, ss and ff. Uncorrected, the error is -0.60 LSB at ff. The drift is printed as its own figure. It is as large at 0 C as at 27 C, so it is not junction leakage alone, and its source has not been traced.
