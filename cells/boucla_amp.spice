@@ -4,12 +4,14 @@
 
 * tail and input pair
 * The tail is four times the bias diode xp1 at the same L, 12 uA at tt.
-* The pair runs 6 uA each at gm/ID 15 (L=1 table: 0.24 uA/um), about 90 uS,
-* with 35 uS needed at ss. Each well is tied to the tail so that the pair
-* sees no body effect at its 0.4 V input.
+* The pair sets most of the input offset, which goes straight into the code. At
+* 12 mV um for this PMOS, W = 96 and L = 2 give 1.2 mV sigma for the pair, and
+* at 6 uA each it sits in weak inversion with more gm than the 24/1 pair had,
+* which also shrinks what the sinks and the mirror add. Each well is tied to
+* the tail so that the pair sees no body effect at its 0.4 V input.
 xtail tail vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xin1 foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xin2 foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xin1 foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xin2 foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * sinks
 * Four widths of the bias diode xn1, 14 uA each. gm/ID 4.4 (L=4 table: 2.3 uA/um,
