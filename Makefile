@@ -47,7 +47,7 @@ check: test check-rtl signoff
 
 # The simulator's lines go to build/demo.log, so that only the table is printed.
 # --samples 0 leaves out the mismatch conversions that convert also carries.
-demo: rtl
+demo: rtl layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(DEMO_INPUTS) --samples 0 --out build/signoff/demo > build/demo.log 2>&1 \
 		|| { tail -n 3 build/demo.log; exit 1; }
@@ -61,6 +61,7 @@ crossings: layout
 # Results table of the last whole run, for the README
 results:
 	$(PYTHON) tools/results_table.py build/signoff/boucla/spec/values.csv signoff/boucla.limits.toml $(CONFIG)
+	$(PYTHON) tools/results_table.py build/signoff/boucla_capdac/spec/values.csv signoff/boucla_capdac.toml
 
 clean:
 	rm -rf build

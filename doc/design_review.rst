@@ -15,7 +15,10 @@ waveforms and a clean-clone CI run), and P1 to P9 from a fresh review of the
 plans for the corners, the drawn array, the model and the datasheet. O1 to O4
 come from a fresh review of the over-range plan (doc/overrange.md) against the
 specification, in which the reviewer ran short transients of the first
-detector on the amplifier, bias and array.
+detector on the amplifier, bias and array. Z1 to Z4 come from a fresh review of
+a plan to cancel the amplifier's offset by auto-zero in unity gain, in which the
+reviewer ran 15 short transients, operating points and .noise runs. The plan
+was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -256,3 +259,38 @@ detector on the amplifier, bias and array.
      - Minor
      - The static detector has no kick.
      - Nothing further is needed.
+   * - Z1
+     - Auto-zero in unity gain puts OUT at VSUM + Vos, near 0.41 V, where the
+       folded cascode's NMOS output cascode is in triode. The auto-zero loop
+       had 17.5 to 27.9 dB of gain at 1 kHz, stored 4.3 to 20 mV with nominal
+       devices where the amplifier needs under 0.05 mV, and an S and F
+       transient gave -18 LSB at tt and -49 LSB at ff at the input.
+     - Serious
+     - The plan was withdrawn. Cancellation must null the offset with OUT in
+       its range, for example with an auxiliary nulling pair on the fold nodes
+       while OUT is servoed to VRM, or by a digital offset calibration.
+     - Not covered. convert_mc and the over-range margin stand in the pending
+       list.
+   * - Z2
+     - The noise frozen on the storage capacitor is set by the amplifier's own
+       noise over the unity-gain bandwidth, 120 uV at ff, and reaches the input
+       with a weight near 1.5, about 255 uV in all against 230 uV.
+     - Serious
+     - Any later nulling loop is budgeted from a .noise of that loop, with 2 to
+       3 times the storage capacitance or a narrower nulling bandwidth.
+     - Not covered, as Z1.
+   * - Z3
+     - The switch's injection and the coupling of the OUT preset step onto the
+       amplifier's input were 5 to 9 times the plan's 0.3 mV: -1.3 to -2.6 mV
+       stored, and a further +0.9 to +4.0 mV when OUT steps to VRH.
+     - Moderate
+     - Injection becomes its own budget line, measured by an S and F
+       transient, and the storage switch opens with OUT already in range.
+     - Not covered, as Z1.
+   * - Z4
+     - The auto-zero version of amp_loop turned its level tags into numbers,
+       so two levels printed under one name.
+     - Minor
+     - amp_loop keeps its literal tags. The auto-zero phase was taken out with
+       the plan.
+     - amp_loop as it stands.

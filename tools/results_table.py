@@ -9,6 +9,10 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
 
+# A drawn block's area is one figure for every corner.
+DRAWN_WHERE = "the bounding box of "
+ANY = "any"
+
 
 class TableError(ValueError):
     pass
@@ -22,9 +26,12 @@ def read_values(path):
     if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise TableError(f"{path}: expected the columns row, where, value, unit, netlist")
     for entry in rows:
-        corner = re.match(r"(\w+)", entry["where"] or "")
-        if not corner or corner[1] not in CORNERS:
-            raise TableError(f"{path}: row {entry['row']} has no corner in {entry['where']!r}")
+        where = entry["where"] or ""
+        corner = re.match(r"(\w+)", where)
+        if where.startswith(DRAWN_WHERE):
+            corner = (None, ANY)
+        elif not corner or corner[1] not in CORNERS:
+            raise TableError(f"{path}: row {entry['row']} has no corner in {where!r}")
         try:
             value = float(entry["value"])
         except ValueError:
@@ -45,21 +52,57 @@ def limits(config_paths):
     return found
 
 
+def instantiates(text, cell):
+    """Whether a SPICE text has an instance line (x...) of cell, comments and parameters aside."""
+    for line in text.split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "xX" and words[-1] == cell:
+            return True
+    return False
+
+
+def drawn_rows(config_paths):
+    """Rows whose bench deck, or a file it includes, instantiates a cell that the configurations give a layout."""
+    benches, rows, drawn = {}, {}, set()
+    for path in config_paths:
+        config = tomllib.loads(Path(path).read_text())
+        drawn |= {entry["name"] for entry in config.get("cell", []) if entry.get("layout")}
+        benches.update({entry["name"]: entry.get("deck") for entry in config.get("bench", [])})
+        rows.update({spec["name"]: spec["figure"].split(".")[0] for spec in config.get("spec", [])})
+    found = set()
+    for name, bench in rows.items():
+        deck = benches.get(bench)
+        if not deck or not drawn:
+            continue
+        text = Path(deck).read_text()
+        for include in re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE):
+            included = Path(deck).parent / include
+            if included.is_file():
+                text += included.read_text()
+        if any(instantiates(text, cell) for cell in drawn):
+            found.add(name)
+    return found
+
+
 def cell(values):
     if not values:
         return "–"
     low, high = min(values), max(values)
-    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    return f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}"
 
 
-def table(figures, kinds, rows):
+def table(figures, kinds, rows, extracted=frozenset()):
+    """The table; rows in extracted are marked so where the netlist is called schematic."""
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |", "|---" * (len(CORNERS) + 4) + "|"]
     for name, (about, limit, unit) in rows.items():
         if name not in figures:
             continue
         by_corner = figures[name]
+        if ANY in by_corner:
+            by_corner = {corner: by_corner[ANY] for corner in CORNERS}
+        kind = "extracted" if name in extracted and kinds[name] == "schematic" else kinds[name]
         lines.append(f"| {about} | {limit} | {unit} | " + " | ".join(cell(by_corner.get(corner, [])) for corner in CORNERS)
-                     + f" | {kinds[name]} |")
+                     + f" | {kind} |")
     return "\n".join(lines) + "\n"
 
 
@@ -67,7 +110,7 @@ def main(argv):
     if len(argv) < 3:
         raise TableError("usage: results_table.py VALUES.csv CONFIG.toml [CONFIG.toml ...]")
     figures, kinds = read_values(argv[1])
-    sys.stdout.write(table(figures, kinds, limits(argv[2:])))
+    sys.stdout.write(table(figures, kinds, limits(argv[2:]), drawn_rows(argv[2:])))
     return 0
 
 

@@ -32,29 +32,29 @@ comp_offset costs about 12 s of CPU a sample, so it runs ten samples here in pla
 
 ## Results
 
-Every figure below comes from one run of `make crossings CORES=2` on the tree that this file was committed with, with the extracted array and every other block on its schematic. A dash marks a bench that is not run at that corner. The offset and ratio rows give the range over the ten samples, and the settle rows give the worst of the three steps.
+Every figure below comes from one run of `make crossings CORES=3` on commit f1a69ac, with the extracted array and every other block on its schematic (the 96/2 amplifier input pair and the bounded DC servos of amp_dc and amp_loop are in it). A dash marks a bench that is not run at that corner. The offset and ratio rows give the range over the ten samples, and the settle rows give the worst of the three steps.
 
 | Figure | Unit | ss_high_supply | ff_low_supply | ss_low_rc | ff_high_rc | sf_low_supply | fs_low_supply |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, worse case | us | 0.406 | 0.383 | 0.373 | 0.439 | – | – |
-| Bias start-up, supply ramp | us | 0.174 | 0.102 | 0.128 | 0.169 | – | – |
-| Amplifier gain, lowest | dB | 78.2 | 76.5 | 79.1 | 83.1 | – | – |
+| Bias start-up, worse case | us | 0.408 | 0.379 | 0.378 | 0.437 | – | – |
+| Bias start-up, supply ramp | us | 0.173 | 0.104 | 0.125 | 0.169 | – | – |
+| Amplifier gain, lowest | dB | 78.3 | 77.6 | 79.6 | 84.0 | – | – |
 | Over-range detector input at 2.2 V | nA | 0.000 | 0.000 | 0.000 | 0.000 | – | – |
-| Phase margin, lowest | deg | not measured | 80.3 | not measured | 82.5 | – | – |
-| Settling error, drift taken out | LSB | 0.006 | 0.001 | 0.000 | 0.010 | 0.001 | 0.000 |
-| Settling error, uncorrected | LSB | -0.176 | -0.621 | -0.189 | -0.597 | -0.187 | -0.194 |
-| Drift of OUT over 5 us of hold | LSB | 0.099 | 0.342 | 0.104 | 0.332 | 0.103 | 0.106 |
+| Phase margin, lowest | deg | 80.5 | 76.6 | 76.6 | 79.7 | – | – |
+| Settling error, drift taken out | LSB | 0.006 | 0.003 | 0.000 | 0.021 | -0.007 | 0.000 |
+| Settling error, uncorrected | LSB | -0.178 | -0.619 | -0.189 | -0.600 | -0.190 | -0.194 |
+| Drift of OUT over 5 us of hold | LSB | 0.100 | 0.342 | 0.104 | 0.330 | 0.104 | 0.106 |
 | Comparator at VRM + 100 mV, offset sigma | mV | 3.78 | 3.69 | 3.70 | 3.74 | 3.71 | 3.66 |
 | Comparator at VRM - 100 mV, offset sigma | mV | 6.26 | 6.58 | 6.33 | 6.53 | 6.37 | 6.49 |
 | Over-range trip point above VRH | mV | 5.98 to 11.87 | 8.67 to 14.28 | 6.37 to 11.83 | 8.16 to 14.23 | – | – |
 | C1a/C1b - 1 | % | -0.0063 to 0.0069 | -0.0069 to 0.0063 | -0.0059 to 0.0071 | -0.0067 to 0.0071 | – | – |
 | C1/C2 - 1 | % | -0.0064 to 0.0062 | -0.0063 to 0.0076 | -0.0079 to 0.0045 | -0.0086 to 0.0039 | – | – |
 
-Every block works and meets its row at every crossing where it was measured, and the run ended in SIGNOFF FAIL for one reason only. At both ss crossings, amp_loop's operating point did not converge at some of its nine phase and level points (phase F at 1.8 V at ss_low_rc, phases F and H at 2.2 V at ss_high_supply), so those runs printed no pm_min_deg. The points that did converge there gave 80.6 to 91.8 deg. An earlier run of the same configuration with the array on its schematic measured every point, with 78.7 deg at ss_low_rc and 82.0 deg at ss_high_supply as the lowest. This looks like a convergence problem of the bench with the extracted array rather than a loss of margin, but it stands open until amp_loop converges there.
+Every block works and meets its row at every crossing, and the run ended in SIGNOFF PASS. An earlier run, before amp_dc and amp_loop bounded their DC servos, found no operating point for amp_loop at both ss crossings (doc/failures.md). No case needed a row of its own in the CI configuration.
 
-The smallest margins are the gain at ff_low_supply, 4.5 dB above its limit, and the over-range trip point at ss_high_supply, whose lowest sample sits 6.0 mV above VRH. The start from the zero-current state is the slower of the two start-up cases at every crossing. The drift of OUT is more than three times as large at the hot crossings as at the others, and there the uncorrected error (-0.60 to -0.62 LSB) would miss the 0.5 LSB limit.
+The smallest margins are the gain at ff_low_supply, 5.6 dB above its limit, and the over-range trip point at ss_high_supply, whose lowest sample sits 6.0 mV above VRH. The start from the zero-current state is the slower of the two start-up cases at every crossing. The drift of OUT is more than three times as large at the hot crossings as at the others, and there the uncorrected error (-0.60 to -0.62 LSB) would miss the 0.5 LSB limit, which is why settle judges the drift-corrected error.
 
-The run still held the trip point to 25 mV, the limit before it was tightened to 20 mV, and its highest sample (14.3 mV) meets both. The detector's input current was judged afterwards, by `signoff sim crossings/boucla_crossings.toml amp_dc`, once its row had been added, and read under 1e-8 nA at every crossing. The whole run took 32 CPU-minutes (1943 s of user and system time), 16 min 15 s on two cores.
+The whole run took 27 CPU-minutes (1642 s of user and system time), 12 min 42 s with three simulations at a time.
 
 ## Not run
 

@@ -35,7 +35,7 @@ Each failure met while building the column, with its cause and the fix taken. Th
 **The amplifier's offset takes mismatch conversions outside the convert limit.** C1 is sampled against VSUM in H while SUM sits at VSUM + Vos in A, so every amplify phase adds Vos to the residue and F adds it once more, about 2 Vos at the input. amp_offset gave 5.0 mV sigma and 11.5 mV at worst over 30 seeds, and convert at 1.8052 V with three seeds at tt gave +9, -17 and -19 LSB where the nominal column gives -5 LSB (make demo, schematic amplifier, extracted array). Three attempts are recorded:
 
 1. The first amplifier, a 24/1 input pair: 5.0 mV sigma, the conversions above.
-2. Input offset storage, 4 pF between SUM and the amplifier's input with a switch from OUT closing the amplifier in unity gain during S. It was drawn up and built as far as amp_loop, which showed the flaw: in unity gain OUT sits at VSUM + Vos, near 0.4 V, where the folded cascode's NMOS output stage is in triode. The auto-zero loop had 24 dB of gain at 1 kHz at tt, so it would store an offset at the wrong operating point, not the one at 1.4 to 2.2 V. It was taken out again. A level shift of about 1.4 V in the auto-zero path would mend it, but a resistive shift puts a pole in the loop that leaves no margin.
+2. Input offset storage, 4 pF between SUM and the amplifier's input with a switch from OUT closing the amplifier in unity gain during S. It was drawn up, given a fresh review (doc/design_review.rst, Z1 to Z4) and built as far as amp_loop, which showed the flaw: in unity gain OUT sits at VSUM + Vos, near 0.4 V, where the folded cascode's NMOS output stage is in triode. The auto-zero loop had 24 dB of gain at 1 kHz at tt, so it would store an offset at the wrong operating point, not the one at 1.4 to 2.2 V. It was taken out again. A level shift of about 1.4 V in the auto-zero path would mend it, but a resistive shift puts a pole in the loop that leaves no margin.
 3. A 96/2 input pair, four times the area with more gm: 3.9 mV sigma and 8.9 mV at worst (amp_offset, 30 seeds, tt). The PMOS mirror (12 mV um on 14/2) and the NMOS sinks (8.2 mV um on 6/4) now set about 2.5 mV of it, and neither can grow much without moving the bias generator or the output swing at 3.0 V.
 
 convert_mc and the over-range margin stay in signoff/pending.

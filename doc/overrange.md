@@ -47,3 +47,9 @@ The preset of OUT is its own signal, pre, released at clock 22 as F begins, whil
 | ovr_offset | the detector's threshold against the VRH pin, 30 fixed seeds at every corner, every sample between 0 and 20 mV |
 | amp_dc | the detector's input current at OUT = 2.2 V |
 | controller bench | trips in F and in later rounds, the hold pattern clock by clock, no residue past VRH + 2t, the digits after a trip are 2 even when the comparators say 0, and the detector is sampled at no other edge |
+
+## Results
+
+In the clean-clone CI run of commit f1a69ac (extracted array, every other block on its schematic, no mismatch), overrange gave 1022 for 2.205 V and 0 for 1.3 V at tt, ss and ff, the same code for 1.8052 V after either, and at most 1.826 V across any array capacitor at the end of a phase from F on (transient peak 1.842 V, at ff). ovr_threshold held every one of 30 seeds between 5.98 and 16.55 mV, and the detector's input drew under 1e-8 nA at 2.2 V.
+
+The amplifier's offset is the gap. It reaches the input about twice, up to about 18 mV over 30 seeds, so the 2.205 V input is not above VRH by more than every column's offset. A column with a large negative offset would convert it below 1022. That stands in signoff/pending (overrange-margin), and the attempts on the offset are in doc/failures.md.
