@@ -50,8 +50,10 @@ vcheck inp vsum dc 0
 * The array holds SUM only by charge, so at DC the loop is closed by a servo
 * that moves SUM until OUT sits at VRM. It reaches SUM through 1 Gohm and draws
 * no current from OUT, so SUM then stands where the amplifier itself holds it.
+* Its swing is bounded to 0.5 V about VSUM, as in amp_dc, so that Newton cannot
+* drive SUM far below ground and forward-bias the array's junctions.
 vlevel level 0 1.8
-eservo servo 0 vol='v(vsum) + 100*(v(out) - v(level))'
+eservo servo 0 vol='v(vsum) + 0.5*tanh(200*(v(out) - v(level)))'
 rservo servo sum 1g
 cservo sum 0 1
 

@@ -6,7 +6,7 @@ Each failure met while building the column, with its cause and the fix taken. Th
 
 **Above full scale the residue runs away.** With vin = 2.2023 V, 3 LSB above VRH, every digit is 2 and the excess over VRH doubles each cycle. At ff the convert bench saw OUT reach 3.30 V and 2.79 V across C1a, C1b and C2, far beyond the 1.8 V oxide. The code itself saturates correctly at 1022, so no convert row catches it. A passive clamp that starts just above VRH would load OUT while it sits at VRH in normal operation. The column now has an over-range detector, and the controller holds OUT and SUM at their reset levels once it trips (doc/overrange.md).
 
-**The first over-range detector tripped at 23 to 31 mV above VRH, where 12 mV was designed.** It was a double-tail comparator like boucla_comp with a skewed pair four times the size. Its kickback pulled OUT down by 55 to 75 mV at each strobe while the VRH pin, behind 100 ohm, hardly moved, so the kick and not the skew set the threshold. An input of 2.228 V at ff then put 1.856 V across C2 before the detector tripped. The detector is now a static two-stage comparator with no kickback, whose threshold ovr_offset measures as a DC figure.
+**The first over-range detector tripped at 23 to 31 mV above VRH, where 12 mV was designed.** It was a double-tail comparator like boucla_comp with a skewed pair four times the size. In short transients run by the over-range review (schematic blocks, extracted array, nominal devices), its kickback pulled OUT down by 55 to 75 mV at each strobe while the VRH pin, behind 100 ohm, hardly moved, so the kick and not the skew set the threshold. An input of 2.228 V at ff then put 1.856 V across C2 before the detector tripped. The detector is now a static two-stage comparator with no kickback, whose threshold ovr_offset measures as a DC figure.
 
 **OUT ran open-loop from 2.2 V to about 2.48 V before F.** One signal, rst, released both the SUM reset and the OUT preset two clocks before F, and with SUM released the amplifier runs open loop. At the start of F every gate then jumped to 2.48 V and C1a saw 1.84 V. The OUT preset is now its own signal, pre, released as F begins.
 

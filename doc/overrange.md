@@ -12,7 +12,7 @@ Once OUT is held at a level Vc, the amplifier can no longer hold SUM, and charge
 
 boucla_ovr is a static two-stage comparator with OUT on one input and the VRH pin on the other, biased from the amplifier's vbn at about 2 uA a stage. The pair runs in weak inversion, and its VRH-side device is 25/20 as wide as its OUT-side device, so OUT must stand n kT/q ln(1.25) above VRH before the detector trips. That is about 10 mV, and it grows with temperature. The output reaches the controller through a thick-oxide inverter on DVDD and a thin buffer.
 
-A dynamic comparator like boucla_comp was the first choice, strobed on its own clock. Its kickback turned out to set the threshold. A pair four times boucla_comp's pulled OUT down by 55 to 75 mV at each strobe while the VRH pin hardly moved, and the threshold in the loop came out at 23 to 31 mV where the width ratio alone gave 3 to 4 mV. The static detector has no kickback, and its threshold is a DC figure that ovr_offset measures.
+A dynamic comparator like boucla_comp was the first choice, strobed on its own clock. Its kickback turned out to set the threshold. A pair four times boucla_comp's pulled OUT down by 55 to 75 mV at each strobe while the VRH pin hardly moved, and the threshold in the loop came out at 23 to 31 mV where the width ratio alone gave 3 to 4 mV (short transients run by the fresh review of this plan, schematic blocks with the extracted array, nominal devices). The static detector has no kickback, and its threshold is a DC figure that ovr_offset measures.
 
 The threshold t must stay between 0 and 25 mV:
 
