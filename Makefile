@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boucla.toml
 DEMO_INPUTS ?= 1.5,1.8052,2.1
 
-.PHONY: all rtl gmid test check-rtl signoff check demo crossings results clean
+.PHONY: all rtl gmid test check-rtl ctrl-bench signoff check demo crossings results plots datasheet-tables clean
 
 all: rtl
 
@@ -35,6 +35,13 @@ build/tb_boucla_ctrl.vvp: tests/rtl/tb_boucla_ctrl.sv rtl/boucla_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ tests/rtl/tb_boucla_ctrl.sv rtl/boucla_ctrl.sv
 
+# The bench's counts alone, for signoff, with its whole log in build/tb_boucla_ctrl.log.
+# Failed checks exit 0 here, so that signoff reads the counts and judges them, but a
+# run that stops before printing them fails.
+ctrl-bench: build/tb_boucla_ctrl.vvp
+	@vvp -n build/tb_boucla_ctrl.vvp > build/tb_boucla_ctrl.log; \
+	grep -E '^(failures|unknown_outputs) = ' build/tb_boucla_ctrl.log
+
 # The pending list is printed first, so that what is open is read before the verdicts.
 # Every configuration in signoff/ is run, and the first that fails stops the check.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -62,6 +69,16 @@ crossings: layout
 results:
 	$(PYTHON) tools/results_table.py build/signoff/boucla/spec/values.csv signoff/boucla.limits.toml $(CONFIG)
 	$(PYTHON) tools/results_table.py build/signoff/boucla_capdac/spec/values.csv signoff/boucla_capdac.toml
+
+# Datasheet plots and tables from a whole run, outside CI; plots needs matplotlib
+PLOT_RUN ?= build/signoff/boucla
+
+plots:
+	$(PYTHON) -m tools.plots $(PLOT_RUN) --out doc
+
+datasheet-tables:
+	$(PYTHON) tools/results_table.py --datasheet build/signoff/boucla/spec/values.csv signoff/boucla.limits.toml $(CONFIG)
+	$(PYTHON) tools/results_table.py --datasheet build/signoff/boucla_capdac/spec/values.csv signoff/boucla_capdac.limits.toml signoff/boucla_capdac.toml
 
 clean:
 	rm -rf build

@@ -72,6 +72,8 @@ lservo servo inn 1e12
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let high = @vdvdd[dc]
 compose levels values 1.5 1.8 2.2
 let worst = 1000
@@ -133,6 +135,11 @@ foreach code 1 2 3
     let magnitude = abs(loop)
     let phase_deg = cph(loop) * 180 / pi
     let points = length(magnitude)
+
+    * Bode data at OUT = 1.8 V, one file a phase in the run folder
+    if index = 2
+      wrdata loop_{$phase}_1p8.txt magnitude phase_deg
+    end
 
     * every unity-gain crossing counts, and the worst sets the margin
     let margin = 1000

@@ -1,5 +1,9 @@
 Boucla comparator trip points against VRM +/- 100 mV, ladder included
 .param vdd=3.3 vddd=1.8
+* Halvings of the +/- 100 mV search window. The error model's bench sets 8,
+* which reads each trip point to 0.4 mV.
+.param halvings=12
+.csparam halvings={halvings}
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -54,9 +58,9 @@ let high_bad = 0
 let low_bad = 0
 
 * Runs 0 and 1 put each input at the bottom and then the top of its window, and must give
-* 0 and 1. The next 12 runs halve the windows, down to 0.05 mV.
+* 0 and 1. The next runs halve the windows, 12 of them down to 0.05 mV.
 let run = 0
-while run lt 14
+while run lt halvings + 2
   if run eq 0
     let high_step = high_below
     let low_step = low_below

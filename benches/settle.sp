@@ -102,4 +102,23 @@ xloadovtop ovtop 0 0 dvdd dvdd ovtop_load sky130_fd_sc_hd__buf_1
 .meas tran t_end_us param='t_end * 1e6'
 .meas tran t_middle_us param='t_middle * 1e6'
 .meas tran t_settled_us param='t_settled * 1e6'
+
+* OUT over the amplify phase, for the datasheet
+* The deck runs its own transient and quits, because ngspice in batch mode
+* would otherwise run the .tran a second time after the control block.
+* OUT is resampled every 5 ns from 1.55 to 2.6 us, which keeps the file near 15 kB.
+.control
+run
+set transient = $curplot
+setplot new
+compose time start=1.55u stop=2.6u step=5n
+setscale time
+let out_d2 = interpolate({$transient}.v(xd2.xadc.out))
+let out_d0 = interpolate({$transient}.v(xd0.xadc.out))
+let out_top = interpolate({$transient}.v(xtop.xadc.out))
+set wr_singlescale
+set wr_vecnames
+wrdata settle_out.txt out_d2 out_d0 out_top
+quit
+.endc
 .end

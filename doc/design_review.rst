@@ -38,8 +38,9 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
        (C2 C1a C1b C2 C2 C1b C1a C2 between dummies) with mirrored gate lines.
        The model takes C1a, C1b and C2 separately.
      - cap_ratio on the extracted array (boucla_capdac.toml, 10 seeds at every
-       corner, 0.05 % on each ratio). model_dnl, which takes the three
-       capacitors separately, is not built yet.
+       corner, 0.05 % on each ratio). model_dnl, which reads C1a, C1b and C2
+       separately from cap_ratio's deck on the extracted array at every corner
+       and seed, and the model's test of a 0.1 % C1a:C1b error (0.128 LSB).
    * - R2
      - The settling allowance was divided by full scale, not by the step, and
        the model had no settling term, so model_dnl would pass a circuit that
@@ -48,16 +49,19 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
      - Settling is designed to 0.1 LSB at ss and the settle bench prints the
        error as a share of the step, for the model's radix term.
      - settle at tt, ss and ff on the extracted array (error_lsb and share).
-       The model's use of the share is not built yet.
+       model_dnl takes the share from its own step deck, and the model's
+       test of a share of -1e-3 (-0.124 LSB). The planted fault
+       amp_load_typed_ten_times, a load ten times too large, makes
+       dnl_typical fail through that share.
    * - R3
      - The comparators were strobed while C1 sampled OUT, so their kickback
        (about 6 mV on OUT) was sampled onto C1 each cycle.
      - Serious
      - s1v opens first and the strobe fires in the following gap, while C1 is
        isolated.
-     - The controller's Icarus test asserts that strobe never overlaps s1v.
-       convert and overrange run the real comparators. agree is not built
-       yet.
+     - The controller's Icarus test asserts that strobe never overlaps s1v,
+       and the planted fault ctrl_strobe_early, a strobe one clock early,
+       makes it fail. convert, overrange and agree run the real comparators.
    * - R4
      - An on nfet_g5v0d10v5 in the .noise path reads negative thermal noise,
        so the noise figure would read low or nan.
@@ -76,9 +80,10 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
      - Charge injection of the SUM switches and IR drop of the references were
        missing from the model, together up to 2 codes.
      - Moderate
-     - s1s and s1v are the same size. The model will take VRH and VRL at the
-       pins and an input offset from a short transient.
-     - Not yet covered. agree is not built.
+     - s1s and s1v are the same size. The model takes VRH and VRL at the
+       pins, and offsets for F, for A(1) and for the later amplify phases from
+       a short transient at VRM (doc/failures.md, Error model).
+     - agree at tt, ss and ff, six inputs each, within 1 LSB.
    * - R7
      - The transmission gates are weakest near 1.5 to 1.8 V at ss, 3.0 V and
        0 C, and no bench put OUT there.
@@ -108,8 +113,9 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
      - The comparators are sized for about 8 mV sigma each, and the DNL
        budget gets a term (offset_hi - offset_lo)/200 mV.
      - comp_offset with 30 seeds at tt, ss and ff, and the project's own rows
-       comp_offset_d9_hi and comp_offset_d9_lo at 8 mV. The model's D(9) term
-       is not built yet.
+       comp_offset_d9_hi and comp_offset_d9_lo at 8 mV. model_dnl takes both
+       trip points at every corner and seed, and the model's test of a 5 mV
+       trip difference (0.025 LSB on the odd codes).
    * - C2
      - With VIN = 2.2 V every digit is 2 and a positive input offset doubles
        each cycle: +3 LSB ends near 2.8 V on OUT, 2.4 V across a 1.8 V oxide.
@@ -197,7 +203,10 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
        simulated from its layout.
      - Serious
      - The model fault goes into a schematic block that the model reads.
-     - Not yet covered. The model is not built.
+     - amp_load_typed_ten_times, the amplifier's MIM load typed ten times too
+       large, aimed at the project's row dnl_typical (model_dnl at tt, no
+       mismatch). By hand at tt it gave a settling share of -0.0088 and a
+       largest DNL of 1 LSB.
    * - P6
      - The conversion after an over-range one was held only to the ±12 LSB
        convert limit.
@@ -222,7 +231,8 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
        1.8 to 2.6 sigma.
      - Moderate
      - The budget takes 0.10 to 0.15 LSB, and the total stays under 0.5 LSB.
-     - Not yet covered. model_dnl is not built.
+     - model_dnl with 10 seeds at tt, ss and ff, which reads both trip points
+       of every seed.
    * - O1
      - The first detector, a dynamic comparator with a skewed pair four times
        boucla_comp's, tripped at 23 to 31 mV above VRH in the loop, where the

@@ -54,3 +54,66 @@ def test_rows_on_a_drawn_cell_are_marked_extracted(tmp_path, monkeypatch):
     text = results_table.table(figures, kinds, {"a": ("A", "reported", ""), "b": ("B", "reported", "")}, {"a"})
     assert "| A | reported |  | 1 | – | – | extracted |" in text
     assert "| B | reported |  | 2 | – | – | schematic |" in text
+
+
+@pytest.mark.parametrize("values, low, high, expected", [
+    ([0.1, -0.3], -0.5, 0.5, 0.2),
+    ([-0.3, 0.1], -0.5, 0.5, 0.2),
+    ([0.45, -0.1], -0.5, 0.5, 0.05),
+    ([78.8, 76.8], 60, None, 16.8),
+    ([5.7, 5.9], None, 20, 14.1),
+    ([0.6], None, 0.5, -0.1),
+    ([2453.0], None, None, None),
+    ([], -1, 1, None),
+])
+def test_margin_is_taken_at_the_worst_value_and_nearer_limit(values, low, high, expected):
+    found = results_table.margin(values, low, high)
+    assert found == (None if expected is None else pytest.approx(expected))
+
+
+def test_datasheet_table_has_margins_model_rows_and_rows_not_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "config.toml").write_text(
+        '[[bench]]\nname = "amp_dc"\ndeck = "amp_dc.sp"\n'
+        '[[spec]]\nname = "gain"\nfigure = "amp_dc.gain_db"\nmin = 72\nunit = "dB"\nabout = "Gain"\n'
+        '[[spec]]\nname = "dnl"\nfigure = "model_dnl.dnl_max_lsb"\nmax = 0.5\nunit = "LSB"\nabout = "DNL"\n'
+        '[[spec]]\nname = "agree"\nfigure = "agree.code_diff_lsb"\nmin = -1\nmax = 1\nunit = "LSB"\nabout = "Agree"\n'
+        '[[spec]]\nname = "slack"\nfigure = "ctrl_flow.setup_slack_ns"\nmin = 0\nunit = "ns"\nabout = "Slack"\n')
+    (tmp_path / "amp_dc.sp").write_text("title\nxamp a b boucla_amp\n")
+    configs = ["config.toml"]
+    assert results_table.model_rows(configs) == {"dnl", "agree"}
+    assert results_table.bounds(configs)["agree"] == (-1, 1)
+
+    figures = {"gain": {"tt": [80.0], "ss": [75.5]}, "dnl": {"tt": [0.21], "ff": [0.34]}, "agree": {"tt": [-1.0, 0.0]}}
+    kinds = {"gain": "schematic", "dnl": "configured", "agree": "configured"}
+    text = results_table.table(figures, kinds, results_table.limits(configs), set(), results_table.model_rows(configs),
+                               results_table.bounds(configs), every_row=True)
+    assert "| Row | Limit | Unit | tt | ss | ff | Margin | From |" in text
+    assert "| Gain | at least 72 | dB | 80 | 75.5 | – | 3.5 | schematic |" in text
+    assert "| DNL | at most 0.5 | LSB | 0.21 | – | 0.34 | 0.16 | model |" in text
+    assert "| Agree | at least -1, at most 1 | LSB | -1 to 0 | – | – | 0 | model |" in text
+    assert "| Slack | at least 0 | ns | – | – | – | – | not run |" in text
+
+    plain = results_table.table(figures, kinds, results_table.limits(configs))
+    assert "Margin" not in plain and "Slack" not in plain
+
+
+def test_datasheet_flag_on_the_command_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "config.toml").write_text('[[spec]]\nname = "gain"\nfigure = "amp_dc.gain_db"\nmin = 72\nabout = "Gain"\n'
+                                          '[[spec]]\nname = "slack"\nfigure = "ctrl_flow.slack_ns"\nmin = 0\nabout = "Slack"\n')
+    write(tmp_path, "row,where,value,unit,netlist\ngain,tt,80,dB,schematic\n")
+    results_table.main(["results_table.py", "--datasheet", "values.csv", "config.toml"])
+    text = capsys.readouterr().out
+    assert "| Gain | at least 72 |  | 80 | – | – | 8 | schematic |" in text
+    assert "| Slack | at least 0 |  | – | – | – | – | not run |" in text
+    results_table.main(["results_table.py", "values.csv", "config.toml"])
+    assert "Slack" not in capsys.readouterr().out
+    with pytest.raises(results_table.TableError):
+        results_table.main(["results_table.py", "--datasheet", "values.csv"])
+
+
+def test_a_bar_in_the_row_text_does_not_split_the_cell():
+    text = results_table.table({"dnl": {"tt": [0.2]}}, {"dnl": "configured"}, {"dnl": ("Largest |DNL|", "at most 0.5", "LSB")},
+                               model={"dnl"})
+    assert "| Largest \\|DNL\\| | at most 0.5 | LSB | 0.2 | – | – | model |" in text

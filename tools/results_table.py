@@ -13,6 +13,8 @@ CORNERS = ("tt", "ss", "ff")
 DRAWN_WHERE = "the bounding box of "
 ANY = "any"
 
+MODEL_BENCHES = ("model_dnl", "agree")
+
 
 class TableError(ValueError):
     pass
@@ -49,6 +51,25 @@ def limits(config_paths):
             bounds = [f"at least {spec['min']:g}"] if "min" in spec else []
             bounds += [f"at most {spec['max']:g}"] if "max" in spec else []
             found[spec["name"]] = (spec.get("about", spec["name"]), ", ".join(bounds) or "reported", spec.get("unit", ""))
+    return found
+
+
+def bounds(config_paths):
+    """{row: (min or None, max or None)} from the configuration files."""
+    found = {}
+    for path in config_paths:
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            found[spec["name"]] = (spec.get("min"), spec.get("max"))
+    return found
+
+
+def model_rows(config_paths):
+    """Rows whose figure the error model's benches print."""
+    found = set()
+    for path in config_paths:
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if spec["figure"].split(".")[0] in MODEL_BENCHES:
+                found.add(spec["name"])
     return found
 
 
@@ -91,26 +112,54 @@ def cell(values):
     return f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}"
 
 
-def table(figures, kinds, rows, extracted=frozenset()):
-    """The table; rows in extracted are marked so where the netlist is called schematic."""
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |", "|---" * (len(CORNERS) + 4) + "|"]
+def margin(values, low, high):
+    """Distance of the worst value inside its nearer limit, negative when unmet; None with no limit."""
+    if not values:
+        return None
+    gaps = ([min(values) - low] if low is not None else []) + ([high - max(values)] if high is not None else [])
+    return min(gaps) if gaps else None
+
+
+def table(figures, kinds, rows, extracted=frozenset(), model=frozenset(), limits_by_row=None, every_row=False):
+    """The table; rows in extracted are marked so where the netlist is called schematic, rows in model as model.
+
+    With limits_by_row a margin column is added, and with every_row a row without figures is listed as not run.
+    """
+    margins = limits_by_row is not None
+    head = ["Row", "Limit", "Unit", *CORNERS] + (["Margin"] if margins else []) + ["From"]
+    lines = ["| " + " | ".join(head) + " |", "|---" * len(head) + "|"]
     for name, (about, limit, unit) in rows.items():
+        about = about.replace("|", "\\|")
         if name not in figures:
+            if every_row:
+                lines.append(f"| {about} | {limit} | {unit} | " + " | ".join("–" for _ in head[3:-1]) + " | not run |")
             continue
         by_corner = figures[name]
         if ANY in by_corner:
             by_corner = {corner: by_corner[ANY] for corner in CORNERS}
-        kind = "extracted" if name in extracted and kinds[name] == "schematic" else kinds[name]
-        lines.append(f"| {about} | {limit} | {unit} | " + " | ".join(cell(by_corner.get(corner, [])) for corner in CORNERS)
-                     + f" | {kind} |")
+        if name in model:
+            kind = "model"
+        elif name in extracted and kinds[name] == "schematic":
+            kind = "extracted"
+        else:
+            kind = kinds[name]
+        cells = [cell(by_corner.get(corner, [])) for corner in CORNERS]
+        if margins:
+            gap = margin([value for values in by_corner.values() for value in values], *limits_by_row.get(name, (None, None)))
+            cells.append("–" if gap is None else f"{gap:.4g}")
+        lines.append(f"| {about} | {limit} | {unit} | " + " | ".join(cells) + f" | {kind} |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
-    if len(argv) < 3:
-        raise TableError("usage: results_table.py VALUES.csv CONFIG.toml [CONFIG.toml ...]")
-    figures, kinds = read_values(argv[1])
-    sys.stdout.write(table(figures, kinds, limits(argv[2:]), drawn_rows(argv[2:])))
+    datasheet = "--datasheet" in argv[1:]
+    arguments = [word for word in argv[1:] if word != "--datasheet"]
+    if len(arguments) < 2:
+        raise TableError("usage: results_table.py [--datasheet] VALUES.csv CONFIG.toml [CONFIG.toml ...]")
+    figures, kinds = read_values(arguments[0])
+    configs = arguments[1:]
+    sys.stdout.write(table(figures, kinds, limits(configs), drawn_rows(configs), model_rows(configs),
+                           bounds(configs) if datasheet else None, every_row=datasheet))
     return 0
 
 

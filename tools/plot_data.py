@@ -1,0 +1,225 @@
+"""Figures and waveforms of one sign-off run folder, read for the datasheet's plots."""
+
+import csv
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tools.codes import ideal_code
+from tools.measures import MeasureError, read_values as read_printed
+
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+WHERE = re.compile(r"(?P<corner>\w+)(?P<at>(?: \w+=[^\s,]+)*)(?: sample (?P<sample>\d+))?")
+
+CODE_ROWS = ("convert_tt", "convert_all")
+AGREE_ROW = "agree"
+AGREE_FIGURE = "code_model"
+DNL_ROW = "dnl"
+DNL_FILE = "linearity.csv"
+DNL_COLUMNS = ["code", "dnl_split_lsb", "inl_split_lsb", "dnl_nonsplit_lsb", "inl_nonsplit_lsb"]
+LOOP_ROW = "amp_pm"
+LOOP_PHASES = ("f", "a", "h")
+SETTLE_ROW = "settle"
+SETTLE_FILE = "settle_out.txt"
+SETTLE_CASES = ("out_d2", "out_d0", "out_top")
+
+
+class PlotDataError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Figure:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+    corner: str | None
+    at: dict
+    sample: int | None
+
+    @property
+    def folder(self):
+        """The run's folder under spec/BENCH, as signoff names it (tt vin=1.5 sample 3 gives tt_vin_1.5_sample_3)."""
+        return re.sub(r"[ =]", "_", self.where)
+
+
+def read_table(path, columns, least):
+    """The lines of a CSV file with exactly these columns and at least `least` lines, as dicts."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            lines = list(reader)
+            header = reader.fieldnames
+    except OSError as error:
+        raise PlotDataError(f"{path}: {error.strerror}") from None
+    if header != columns or len(lines) < least:
+        raise PlotDataError(f"{path}: expected a header {','.join(columns)} and at least {least} line(s)")
+    return lines
+
+
+def read_values(path):
+    """Every line of a run's spec/values.csv as a Figure."""
+    path = Path(path)
+    lines = read_table(path, VALUES_COLUMNS, 1)
+
+    figures = []
+    for line in lines:
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise PlotDataError(f"{path}: row {line['row']} has the value {line['value']!r}") from None
+        if not math.isfinite(value):
+            raise PlotDataError(f"{path}: row {line['row']} at {line['where']} is {value}")
+        where = line["where"] or ""
+        parsed = WHERE.fullmatch(where)
+        corner, at, sample = None, {}, None
+        if parsed:
+            corner = parsed["corner"]
+            at = dict(item.split("=") for item in parsed["at"].split())
+            sample = int(parsed["sample"]) if parsed["sample"] else None
+        figures.append(Figure(line["row"], where, value, line["unit"], line["netlist"], corner, at, sample))
+    return figures
+
+
+def of_row(figures, row):
+    return [figure for figure in figures if figure.row == row]
+
+
+def worst(figures, row, lowest=False):
+    """The figure of a row with the largest magnitude, or the lowest value; on a tie, the first."""
+    found = [figure for figure in of_row(figures, row) if figure.corner is not None]
+    if not found:
+        raise PlotDataError(f"the run has no figure of row {row}")
+    if lowest:
+        return min(found, key=lambda figure: figure.value)
+    return max(found, key=lambda figure: abs(figure.value))
+
+
+def input_volts(figure):
+    try:
+        return float(figure.at["vin"])
+    except (KeyError, ValueError):
+        raise PlotDataError(f"row {figure.row} at {figure.where!r} names no input level") from None
+
+
+def by_corner(points):
+    """{corner: (inputs, values)} from {(corner, vin): value}, in order of input."""
+    result = {}
+    for corner in dict.fromkeys(corner for corner, _ in points):
+        inputs = sorted(vin for key_corner, vin in points if key_corner == corner)
+        result[corner] = (np.array(inputs), np.array([points[corner, vin] for vin in inputs]))
+    return result
+
+
+def code_errors(figures, rows=CODE_ROWS):
+    """Transistor code less ideal code, {corner: (inputs, errors)}, mismatch samples left out.
+
+    convert_tt and convert_all share their typical inputs, so a point that both rows
+    carry is kept once. The two must agree, because they come from one conversion.
+    """
+    points = {}
+    for row in rows:
+        for figure in of_row(figures, row):
+            if figure.sample is not None:
+                continue
+            key = (figure.corner, input_volts(figure))
+            if key in points and points[key] != figure.value:
+                raise PlotDataError(f"two code errors, {points[key]:g} and {figure.value:g}, at {figure.where!r}")
+            points[key] = figure.value
+    if not points:
+        raise PlotDataError(f"the run has no figure of the rows {', '.join(rows)}")
+    return by_corner(points)
+
+
+def model_code_errors(run, figures):
+    """Model code less ideal code from the agree runs, {corner: (inputs, errors)}; empty when agree was not run."""
+    points = {}
+    for figure in of_row(figures, AGREE_ROW):
+        log = Path(run, "spec", "agree", figure.folder, "command.log")
+        try:
+            code = read_printed(log.read_text(), [AGREE_FIGURE])[AGREE_FIGURE]
+        except OSError as error:
+            raise PlotDataError(f"{log}: {error.strerror}") from None
+        except MeasureError as error:
+            raise PlotDataError(f"{log}: {error}") from None
+        vin = input_volts(figure)
+        points[figure.corner, vin] = code - ideal_code(vin)
+    return by_corner(points)
+
+
+def read_columns(path, names):
+    """Named columns of an ngspice wrdata file with a header line (wr_vecnames, wr_singlescale)."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise PlotDataError(f"{path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise PlotDataError(f"{path}: a header and at least two lines are needed")
+    header, body = lines[0], lines[1:]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise PlotDataError(f"{path}: no column {', '.join(missing)} in {' '.join(header)}")
+    if any(len(line) != len(header) for line in body):
+        raise PlotDataError(f"{path}: a line does not have {len(header)} fields")
+    try:
+        table = np.array(body, dtype=float)
+    except ValueError:
+        raise PlotDataError(f"{path}: a field is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise PlotDataError(f"{path}: a field is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise PlotDataError(f"{path}: the scale {header[0]} does not rise")
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def loop_response(run, corner):
+    """{phase: (hertz, gain_db, phase_deg)} of the loop at OUT = 1.8 V, from amp_loop's files."""
+    result = {}
+    for phase in LOOP_PHASES:
+        columns = read_columns(Path(run, "spec", "amp_loop", corner, f"loop_{phase}_1p8.txt"),
+                               ["frequency", "magnitude", "phase_deg"])
+        if np.any(columns["magnitude"] <= 0):
+            raise PlotDataError(f"amp_loop {corner} phase {phase}: a loop gain is not positive")
+        result[phase] = (columns["frequency"], 20 * np.log10(columns["magnitude"]), columns["phase_deg"])
+    return result
+
+
+def settle_waveforms(run, corner):
+    """Time in us, each case's OUT, and the time at which settle reads the end of the phase."""
+    folder = Path(run, "spec", "settle", corner)
+    columns = read_columns(folder / SETTLE_FILE, ["time", *SETTLE_CASES])
+    try:
+        end = read_printed((folder / "run.log").read_text(), ["t_end_us"])["t_end_us"]
+    except OSError as error:
+        raise PlotDataError(f"{folder / 'run.log'}: {error.strerror}") from None
+    except MeasureError as error:
+        raise PlotDataError(f"{folder / 'run.log'}: {error}") from None
+    return columns["time"] * 1e6, {case: columns[case] for case in SETTLE_CASES}, end
+
+
+def read_dnl(path):
+    """The model's DNL and INL against code, split and non-split, as arrays."""
+    path = Path(path)
+    lines = read_table(path, DNL_COLUMNS, 2)
+    try:
+        table = np.array([[float(line[name]) for name in DNL_COLUMNS] for line in lines])
+    except (TypeError, ValueError):
+        raise PlotDataError(f"{path}: a field is empty or not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise PlotDataError(f"{path}: a field is not finite")
+    codes = table[:, 0]
+    if np.any(codes != np.round(codes)) or np.any(np.diff(codes) <= 0):
+        raise PlotDataError(f"{path}: the codes are not whole numbers in rising order")
+    return {name: table[:, index] for index, name in enumerate(DNL_COLUMNS)}
+
+
+def worst_dnl(run, figures):
+    """The dnl figure of the worst corner and seed, and the model's curves from its run folder."""
+    figure = worst(figures, DNL_ROW)
+    return figure, read_dnl(Path(run, "spec", "model_dnl", figure.folder, DNL_FILE))

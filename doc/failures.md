@@ -68,6 +68,12 @@ convert_mc and the over-range margin stay in signoff/pending.
 
 **A missing or stale vvp only prints a port-count warning**, and every output then stays at 0. The convert bench reads the code only where valid is high, so such a run gives no figure.
 
+## Error model
+
+**The first model was 4 LSB above the column at every input.** It had one offset for F and one for every amplify phase, both fitted to a transient of S, F, A(1) and H(1) at VRM (model_dnl's step deck at tt, extracted array, schematic blocks). That fit gave +5.3 mV an amplify phase, and at 1.8052 V the model gave code 517 where the column gave 513. Residues read from a transistor conversion at 1.8 V showed why. The error of A(1) over the model was +1.0 mV, but that of every later cycle was +0.27 mV. A(1) follows F, where s1s has been closed since S, so the charge that s1s injects onto SUM as it opens at the end of A(1) (+0.8 mV on OUT) stands alone. Every later A(k) begins with s1v opening and s1s closing, which take that charge back. The model now has a separate offset for A(1), and the step deck runs A(2) and H(2) at VRM to fit the offset of the later cycles. The comparator's kick at the end of F is also read before the strobe, because it leaves SUM's charge as it was. agree then met its 1 LSB at every input and corner.
+
+**A factor of 1.26 in the array's capacitances.** cap_ratio measures each capacitor's small-signal value at 1.4 V across it, which is C0 (1 + 1.4 a1 + 1.96 a2), not the C0 of the C-V polynomial. The ratios are the same either way, but c_sum's weight against the array and the kT/C terms are not, so model_dnl divides the measured values by that factor.
+
 ## Benches
 
 **Measure results cannot bound another measure's window.** The first convert deck averaged the supply currents from a measured reset time to a measured valid time, and ngspice refused the deck. The window is now fixed by the controller's schedule, from clock 0 (225 ns) to clock 385.

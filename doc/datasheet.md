@@ -1,0 +1,203 @@
+# Boucla column ADC datasheet
+
+Boucla is one column of a 10-bit cyclic ADC for the readout chip of a capsule-endoscope image sensor, on SKY130. It converts a single-ended pixel level between VRL = 1.4 V and VRH = 2.2 V in 385 clocks, 19.25 us at 20 MHz. The analog core runs from AVDD on g5v0d10v5 devices, and the controller and the switch drive run from DVDD.
+
+The column holds one residue amplifier and one array of three nfet_01v8 gate capacitors (C1a and C1b of two 125 fF units each, C2 of four), with the gates on the signal side and the source and drain on the summing node SUM at 0.4 V. The input is sampled on all three, moved onto OUT by charge transfer, and then a 1.5-bit stage is used eight times. In each amplify phase the amplifier gives Vo = 2 Vo - VR(D), where the reference is VRH for D = 2, VRL for D = 0, and for D = 1 the mid-point, made by charge with C1a on VRH and C1b on VRL. Because the sampling capacitor is split in two halves (C1a = C1b = C2/2), the C-V curve of the gate capacitors acts the same way on every code transition and shows up as a smooth INL, not as DNL (Wei, Yasutomi and Kawahito, "Extremely small differential non-linearity in a DMOS capacitor based cyclic ADC for CMOS image sensors", sections 3 and 4).
+
+Two dynamic comparators at VRCH = 1.9 V and VRCL = 1.7 V, taken from a resistor ladder between VRH and VRL, give one digit D = 0, 1 or 2 at the end of the transfer phase and of each of the eight hold phases. The ninth digit, from the last hold phase, has no redundancy, and the two trip points set the edges of the odd codes directly. The controller adds the nine digits as code = 2 code + D, which gives codes 0 to 1022 with 511 at 1.8 V and an LSB of 0.8 V / 1024 = 0.78125 mV. Code 1023 never occurs. A static detector compares OUT with VRH and lets the controller stop a residue that runs above full scale.
+
+| Block | Function |
+|---|---|
+| boucla_capdac | C1a, C1b and C2, their transmission gates on AVDD with level shifters, and the nfet_01v8 switches on SUM |
+| boucla_amp | single-ended PMOS-input folded-cascode residue amplifier, input at VSUM |
+| boucla_bias | self-biased beta multiplier with start-up, and the cascode bias of the amplifier |
+| boucla_ladder | eight res_high_po segments from VRH to VRL with decoupled taps VRCH and VRCL |
+| boucla_comp | double-tail comparator with an NMOS pair and a latch on DVDD, used twice |
+| boucla_ovr | static over-range detector, trips about 10 mV above the VRH pin |
+| boucla_ctrl | SystemVerilog controller: phase sequencer, over-range hold and shift-add |
+
+## Pins
+
+### boucla_adc
+
+boucla_adc is the analog column and only wires the blocks together. Every control input is a DVDD logic level, high to close its switch. The gate-side switches are reached through level shifters to AVDD, while s1s, s1v and rst drive nfet_01v8 switches directly.
+
+| Pin | Direction | Domain and level | Function |
+|---|---|---|---|
+| avdd | supply | 3.0 to 3.6 V | analog supply |
+| dvdd | supply | 1.62 to 1.98 V | logic supply of the switch drive, the comparator latches and the detector output |
+| vss | ground | 0 V | the one ground |
+| vin | input | analog, 1.4 to 2.2 V | pixel level, sampled on C1a, C1b and C2 (1 pF in all) in phase S |
+| vrh | input | analog, 2.2 V | top reference, OUT preset level, top of the ladder and the detector's reference |
+| vrl | input | analog, 1.4 V | bottom reference and bottom of the ladder |
+| vsum | input | analog, 0.4 V | summing level at the amplifier's non-inverting input, SUM reset level and C1's source/drain level in H |
+| smp | input | DVDD logic | VIN to the gates of C1a, C1b and C2 |
+| fb | input | DVDD logic | C2's gate to OUT |
+| s1o | input | DVDD logic | C1a and C1b gates to OUT |
+| s1s | input | DVDD logic | C1's source/drain to SUM |
+| s1v | input | DVDD logic | C1's source/drain to VSUM |
+| rst | input | DVDD logic | SUM to VSUM |
+| pre | input | DVDD logic | OUT to VRH |
+| ahi, alo | input | DVDD logic | C1a's gate to VRH or to VRL |
+| bhi, blo | input | DVDD logic | C1b's gate to VRH or to VRL |
+| strobe | input | DVDD logic | both comparators evaluate while it is high and hold their decision while it is low |
+| comp_hi | output | DVDD logic | OUT was above VRCH at the last strobe |
+| comp_lo | output | DVDD logic | OUT was above VRCL at the last strobe |
+| comp_ov | output | DVDD logic, static | OUT is above VRH by more than the detector's threshold |
+
+The comparator outputs come from set-reset latches with no reset. Their level is unknown until the first strobe after power-up.
+
+### boucla_ctrl
+
+Every output is a register on the rising clock edge, and the column sees one set of switch states per clock.
+
+| Pin | Direction | Domain and level | Function |
+|---|---|---|---|
+| clk | input | DVDD logic | 20 MHz clock, rising edge |
+| rst_n | input | DVDD logic | asynchronous reset, active low. Every switch opens, code goes to 0 and valid low |
+| start | input | DVDD logic | a conversion begins on the first rising edge with start high, and conversions follow back to back while it stays high |
+| comp_hi, comp_lo | input | DVDD logic | comparator decisions, read on the edge that ends each strobe |
+| comp_ov | input | DVDD logic | over-range detector, read once in every round |
+| smp, fb, s1o, s1s, s1v, rst, pre | output | DVDD logic | switch controls of the column, high to close |
+| ahi, alo, bhi, blo | output | DVDD logic | DAC controls from the last digit, high to close |
+| strobe | output | DVDD logic | comparator strobe, one clock long |
+| code[9:0] | output | DVDD logic | result of the last finished conversion, 0 to 1022 |
+| valid | output | DVDD logic | high while code holds a finished result. code changes only while valid is low |
+
+A conversion that has begun always runs to its end. start is looked at only while the controller is idle and in the closing clock of a conversion.
+
+## Timing
+
+A conversion is 385 clocks: round 0 (32 clocks) holds S and F, rounds 1 to 8 (44 clocks each) hold A(k) and H(k), and one closing clock follows. In the tables, clock 0 is the clock entered by the first edge with start high, and times are counted from that edge at 20 MHz. Where two switches share a node, one clock of 50 ns separates the opening of one from the closing of the other.
+
+Round 0, sample and transfer:
+
+| Clock | Time (us) | Phase | Closed | What happens |
+|---|---|---|---|---|
+| 0 | 0 to 0.05 | gap | rst, pre, s1s | SUM is reset and OUT preset one clock before smp closes |
+| 1 to 19 | 0.05 to 1.00 | S | smp, rst, pre, s1s | VIN on every gate, SUM at VSUM, OUT at VRH |
+| 20 | 1.00 to 1.05 | S | smp, pre, s1s | rst opens first, which fixes the sampled charge on SUM |
+| 21 | 1.05 to 1.10 | gap | pre, s1s | smp open, gates floating |
+| 22 to 30 | 1.10 to 1.55 | F | fb, s1o, s1s | every gate to OUT, pre open. OUT settles to VIN |
+| 31 | 1.55 to 1.60 | F | fb, s1o, s1s, strobe | comp_ov is read at 1.55 us, the comparators are strobed, and D(1) is taken at 1.60 us |
+
+Round k = 1 to 8, from clock 32 + 44 (k - 1), which is 1.6 + 2.2 (k - 1) us:
+
+| Clock in round | Time in round (us) | Phase | Closed | What happens |
+|---|---|---|---|---|
+| 0 | 0 to 0.05 | gap | fb, s1s | s1o opens while s1s is closed, so C1's source/drain is on SUM before its gates move |
+| 1 to 19 | 0.05 to 1.00 | A(k) | fb, s1s, DAC | C1a and C1b gates to VRH or VRL by D(k). OUT settles to 2 Vo - VR |
+| 20 | 1.00 to 1.05 | A(k) | fb, DAC | s1s opens first, so C2 holds the residue |
+| 21 | 1.05 to 1.10 | gap | fb | DAC open |
+| 22 to 41 | 1.10 to 2.10 | H(k) | fb, s1o, s1v | C1 samples OUT against VSUM. comp_ov is read at 1.55 us |
+| 42 | 2.10 to 2.15 | H(k) | fb, s1o | s1v opens first, so C1 is isolated before the strobe |
+| 43 | 2.15 to 2.20 | H(k) | fb, s1o, strobe | the comparators are strobed, and D(k + 1) is taken at 2.20 us |
+
+The DAC switches follow the digit as below, and all four are open outside clocks 1 to 20 of a round.
+
+| D | ahi | alo | bhi | blo | Reference |
+|---|---|---|---|---|---|
+| 2 | closed | open | closed | open | VRH |
+| 1 | closed | open | open | closed | (VRH + VRL) / 2 by charge |
+| 0 | open | closed | open | closed | VRL |
+
+The digit is comp_hi + comp_lo. comp_hi high with comp_lo low is therefore taken as 1, which keeps the residue nearest mid-range. The amplify window runs from the DAC closing to s1s opening, 19 clocks or 0.95 us. The hold phase strobes the comparators only after s1v has opened, to avoid sampling their kickback on OUT onto C1. The over-range detector is static and is read at clock 31 of every round, in round 0 late in F and in later rounds in the middle of H, long after OUT has settled.
+
+The closing clock is clock 384 (19.20 to 19.25 us), with every switch open. D(9) from H(8) is taken at 19.20 us, and code changes at that edge. valid falls one clock earlier, at 19.15 us, and rises one clock later, at 19.25 us, the same edge that starts the next conversion when start stays high. code can therefore be read at any time while valid is high, which is 383 of every 385 clocks in continuous conversion. At 20 MHz one column gives 51.9 kS/s.
+
+## Operating conditions
+
+| Quantity | Minimum | Typical | Maximum | Unit | Note |
+|---|---|---|---|---|---|
+| AVDD | 3.0 | 3.3 | 3.6 | V | |
+| DVDD | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | 0 | 27 | 70 | C | |
+| VRH | | 2.2 | | V | through 100 ohm |
+| VRL | | 1.4 | | V | through 100 ohm |
+| VSUM | | 0.4 | | V | through 100 ohm |
+| VIN | 1.4 | | 2.2 | V | through 2 kohm |
+| Clock | | 20 | | MHz | through 50 ohm, 1 ns edges |
+
+The testbenches feed every source through the impedance given, and no tolerance on VRH, VRL or VSUM was simulated. The results hold at three corners:
+
+| Corner | Process | AVDD (V) | DVDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 | 1.8 | 27 | typical |
+| ss | ss | 3.0 | 1.62 | 0 | high |
+| ff | ff | 3.6 | 1.98 | 70 | low |
+
+The crossings that the ranges also allow (slow transistors at high supply, fast ones at low supply, passives against transistors, and the skewed sf and fs corners) were run on each block's shortest bench outside CI. They are reported in the Crossings note, section Results, and not here.
+
+## Absolute input limit
+
+In phase S every capacitor has VIN on its gate and VSUM on its source and drain, and carries VIN - VSUM. The thin oxide of nfet_01v8 is rated for 1.8 V, which is reached exactly at VIN = VRH = 2.2 V with VSUM = 0.4 V. Any input above VRH is therefore sampled beyond the rating, and nothing in the column can prevent it, because the stress is set up by the sampling switch before any decision is made. The input must be held at or below VRH for the array to stay within its rating.
+
+The over-range path has its own allowance. A residue that passes the detector is doubled once more before the detector looks again, so OUT can reach VRH + 2t + Vos, where t is the detector's threshold (held between 0 and 20 mV) and Vos the amplifier's offset. With t = 20 mV and Vos = 10 mV that puts 1.85 V across C2. The project accepts 1.85 V across an array capacitor for this excursion and holds every capacitor voltage at the end of each phase from F on to it (the capacitor-voltage rows in the results, for normal and for over- and under-range inputs). 1.85 V is the project's own limit, not a rating of the kit. On the same allowance the input's absolute limit is VSUM + 1.85 V = 2.25 V, and the over-range test input of 2.205 V stays below it. The transient peaks on the switching edges are reported beside those rows and are not held to a limit.
+
+| Basis | Largest VIN | Across each capacitor in S |
+|---|---|---|
+| oxide rating of nfet_01v8 | 2.2 V | 1.8 V |
+| the project's 1.85 V allowance | 2.25 V | 1.85 V |
+
+Both assume VSUM = 0.4 V. A lower VSUM raises the voltage across the capacitors by the same amount.
+
+Below VRL no capacitor is stressed. The capacitors fall towards depletion and the code is 0. Inputs down to 1.3 V were simulated.
+
+## Over-range
+
+With VIN above VRH every digit is 2, and without a limit each amplify phase would double the excess over VRH. The detector (boucla_ovr) compares OUT with the VRH pin and trips when OUT stands its threshold above VRH. The controller reads it at clock 31 of every round. Once it has tripped:
+
+- the digit of that round and every later digit is 2, whatever the comparators say, so the code is 1022;
+- from the next round on, rst, pre, fb, s1o and s1s are held closed and the DAC switches and s1v open. OUT is held at VRH and SUM at VSUM, and each capacitor carries VRH - VSUM = 1.8 V;
+- in the closing clock rst, pre and s1s stay closed and fb and s1o open, so that the next conversion starts from its usual state.
+
+An input below VRL gives code 0 with no special handling. The conversion after an over- or under-range one is not affected. The overrange bench converts 1.8052 V once after a 2.205 V input and once after a 1.3 V input, and holds the two codes within 1 LSB of each other. A detector threshold below zero would force 2 on residues that should give a smaller digit and leave missing codes. The threshold is therefore held between 0 and 20 mV at every corner and mismatch seed.
+
+The amplifier's input offset reaches the input about twice, once in F and once through the amplify phases. The over-range test input of 2.205 V is 5 mV above VRH, which is less than that doubled offset at the worst seeds, and a column with a large negative offset could convert it below 1022. The overrange bench runs without mismatch, and this margin is an open item of the project.
+
+## Results
+
+PLACEHOLDER (run): the CI run that every figure and plot below comes from, named by its commit and verdict, is filled in here from the final CI run.
+
+The tables are made by `tools/results_table.py --datasheet` from the run's spec/values.csv. The From column says where each figure comes from:
+
+| From | Meaning |
+|---|---|
+| model | the Python error model, fed by block benches at the same corner and seed (model_dnl and agree) |
+| extracted | a bench that holds the drawn capacitor array, simulated from its extracted layout (capacitance only), with every other block on its schematic |
+| schematic | a bench with no drawn block in it |
+| configured | a bench of a kit device or of the logic alone |
+| layout | the array's own configuration, on its extracted layout |
+| not run | no figure in this run |
+
+Where a row holds several inputs or samples, the range is given, and the margin is taken at the worst of them against the nearer limit. A negative margin is an unmet row. A dash marks a corner at which the row is not run. Rows marked reported only, and the stretch rows, gate nothing.
+
+PLACEHOLDER (table, signoff/boucla.toml with signoff/boucla.limits.toml): output of `python3 tools/results_table.py --datasheet build/signoff/boucla/spec/values.csv signoff/boucla.limits.toml signoff/boucla.toml` for the run above, followed by the rows that the run leaves unmet or not run, each with its reason from signoff/pending.
+
+PLACEHOLDER (table, signoff/boucla_capdac.toml): output of `python3 tools/results_table.py --datasheet build/signoff/boucla_capdac/spec/values.csv signoff/boucla_capdac.limits.toml signoff/boucla_capdac.toml` for the run above.
+
+### Plots
+
+The plots are written by `make plots` from the run folder of the column's configuration. Each names that folder in its title, with the kind of netlist its data come from.
+
+![Loop gain and phase](boucla_loop.png)
+
+Loop gain and phase of the residue amplifier in phases F, A and H at OUT = 1.8 V, at the corner of the lowest phase margin (amp_loop, extracted array with every other block on its schematic).
+
+![Settling of OUT](boucla_settle.png)
+
+OUT through the amplify phase for the three largest steps of the settle bench, at the corner of its largest error. The dashed line is where the bench reads the end of the phase (settle, extracted array with every other block on its schematic).
+
+![Code error against input](boucla_code_error.png)
+
+Converted code less the ideal code against the input, from the transistor conversions of convert_tt and convert_all at tt, ss and ff (extracted array with every other block on its schematic). Where the run holds the agree bench, the model's codes for the same inputs are drawn as open markers, and the title says whether they are there. With the split DAC the C-V curve of the gate capacitors is expected to leave a smooth bow here, which is INL and not DNL.
+
+![DNL and INL](boucla_dnl.png)
+
+DNL and INL against code from the error model, split beside non-split on the same capacitors, at the corner and seed with the largest DNL of the dnl row (model).
+
+### Layout
+
+![boucla_capdac layout](boucla_capdac_layout.png)
+
+The array is drawn as one column of ten units, from the bottom dummy, C2, C1a, C1b, C2, C2, C1b, C1a, C2 and dummy, in common centroid with mirrored gate routing. SUM and C1's source/drain line run on the left, shielded by VSS, and the gate lines on the right. The SUM switches sit below the units, and the eight level shifters with the transmission gates they drive sit above them. The picture is rendered from the GDS by the layout script.
