@@ -22,6 +22,10 @@ PHASE_NAMES = {"f": "F", "a": "A", "h": "H"}
 CASE_NAMES = {"out_d2": "1.84 V, D = 2", "out_d0": "1.76 V, D = 0", "out_top": "1.80 V, D = 0"}
 
 
+# How the titles name the run, from --name
+RUN_NAME = {}
+
+
 def source(figure, drawn):
     """Where a figure comes from, in the words of the results table."""
     if figure.row in (plot_data.DNL_ROW, plot_data.AGREE_ROW):
@@ -32,7 +36,7 @@ def source(figure, drawn):
 
 
 def finish(figure, axes, title, run, kind, path):
-    source_line = textwrap.fill(f"run {run}, {kind}", 75)
+    source_line = textwrap.fill(f"{RUN_NAME.get('name') or 'run ' + str(run)}, {kind}", 75)
     axes[0].set_title(f"{title}\n{source_line}", fontsize=9)
     for each in axes:
         each.grid(True, linewidth=0.4, alpha=0.6)
@@ -131,8 +135,10 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="a signoff run folder, such as build/signoff/boucla")
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--name", help="how the titles name the run, such as 'CI run of 1b968c8' (default: its folder)")
     parser.add_argument("--config", nargs="+", default=["signoff/boucla.limits.toml", "signoff/boucla.toml"])
     options = parser.parse_args(argv[1:])
+    RUN_NAME["name"] = options.name
 
     figures = plot_data.read_values(options.run / "spec" / "values.csv")
     drawn = results_table.drawn_rows(options.config)

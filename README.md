@@ -87,6 +87,14 @@ One extracted conversion took 61 s of CPU at tt on a quiet machine, against 100 
 
 What is not met or not built yet is listed in signoff/pending, which CI prints before the verdict. The error model, the controller's flow and the datasheet are not built yet.
 
+## Error model
+
+The model in model/ converts inputs by charge conservation on SUM, phase by phase, with each capacitor holding Q(V) = C0 (V + a1 V^2/2 + a2 V^3/3) (model/README.md). Its parameters come from block decks that model_dnl and agree run at signoff's corner and mismatch seed: the gate capacitor's C-V fit (cv), C1a, C1b and C2 by charge on the extracted array (cap_ratio) with SUM's own capacitance (benches/model/sum_cap.sp), the amplifier's gain at seven output levels (amp_dc), both comparator trip points with the ladder (comp_offset, 8 halvings), the noise (noise), and one short transient of the column (benches/model/step.sp) that gives the references at the pins, three offsets (F, A(1) and the later amplify phases), the settling share and the drift. model_dnl prints DNL, INL and the non-split DAC's DNL ratio, and agree converts each of six inputs on transistors and in the model at the same corner. The rows dnl, dnl_stretch, nonsplit_ratio and inl run model_dnl with 10 seeds at each corner, and dnl_typical once at tt without mismatch, for the planted fault that the model must see.
+
+## Controller flow
+
+flow/run_flow.sh takes boucla_ctrl through OpenROAD-flow-scripts on sky130hd at 20 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 % derate in flow/constraint.sdc. The ctrl_flow bench (tools/flow_figures.py) runs it, times the routed database with its parasitics at each corner on its own, counts the detailed router's DRC markers, and prints setup_slack_ns, hold_slack_ns and route_violations. The flow reads FLOW_HOME and PDK_ROOT from the environment.
+
 ## Blocks
 
 | Block | File | Circuit |
@@ -101,7 +109,7 @@ What is not met or not built yet is listed in signoff/pending, which CI prints b
 | boucla_adc | cells/boucla_adc.spice | the column, wiring only |
 | boucla_ctrl | rtl/boucla_ctrl.sv | phase sequencer, over-range hold and shift-add of nine digits, 385 clocks |
 
-The benches in benches/ are plain ngspice decks. The gm/ID tables that set the first sizes are built by `make gmid` into build/gmid/. doc/design_review.rst holds the review findings and what covers each, doc/failures.md the design failures, doc/overrange.md the over-range limit and doc/crossings.md the crossings of the ranges.
+The benches in benches/ are plain ngspice decks, apart from model_dnl and agree, which run the decks in benches/model/ with some of the others through tools/blockdecks.py, and the controller's ctrl_bench and ctrl_flow. The gm/ID tables that set the first sizes are built by `make gmid` into build/gmid/. doc/datasheet.md is the column's datasheet. doc/design_review.rst holds the review findings and what covers each, doc/failures.md the design failures, doc/overrange.md the over-range limit and doc/crossings.md the crossings of the ranges.
 
 ## Use
 
@@ -110,6 +118,8 @@ make demo       # three conversions at typical, printed as a table of input, cod
 make layout     # build/gds/boucla_capdac.gds and doc/boucla_capdac_layout.png
 make check      # the project's tests and every configuration in signoff/
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI (about 27 CPU-minutes)
+make plots      # the datasheet's plots from a whole run (PLOT_RUN=build/signoff/boucla), needs matplotlib
+python3 -m model PARAMS.json --convert 1.8052   # the model on its own, from a run's params.json
 ```
 
-`make check` runs the Python tests (pytest), the controller's Icarus test, builds the layout and runs `signoff run` on signoff/boucla.toml and signoff/boucla_capdac.toml. The project needs the sign-off command `signoff`, with ngspice 45 (with XSPICE and the ivlng d_cosim library), Icarus Verilog, Yosys, KLayout, Magic, Netgen, gdstk and the sky130A PDK under PDK_ROOT. Only a last line of SIGNOFF PASS from signoff is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`make check` runs the Python tests (pytest), the controller's Icarus test, builds the layout and runs `signoff run` on signoff/boucla.toml and signoff/boucla_capdac.toml. The project needs the sign-off command `signoff`, with ngspice 45 (with XSPICE and the ivlng d_cosim library), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout, Magic, Netgen, numpy, gdstk and the sky130A PDK under PDK_ROOT. `make plots` also needs matplotlib, which CI does not install. Only a last line of SIGNOFF PASS from signoff is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
