@@ -16,9 +16,9 @@ The analog core runs from AVDD = 3.0 to 3.6 V on g5v0d10v5 devices and the contr
 
 ## Results
 
-The tables were made by `make results` (tools/results_table.py) from the spec/values.csv of the whole `signoff run` of each configuration, run by .ci/run on a clean clone of commit f1a69ac with an empty HOME. "extracted" marks a bench that holds the drawn array, simulated from its extracted layout (capacitance only) with every other block on its schematic. "schematic" marks a bench with no drawn block in it, "configured" a bench of a kit device or of the logic alone, and "layout" the array's own configuration. The area is the drawn array's bounding box. Where a row holds several inputs or samples, the range is given. A dash marks a corner at which the row is not run. The corners are tt at 3.3 V and 27 C, ss at 3.0 V and 0 C with high resistance and capacitance, and ff at 3.6 V and 70 C with low ones, with DVDD at 1.8, 1.62 and 1.98 V.
+The tables were made by `make results` (tools/results_table.py) from the spec/values.csv of the whole `signoff run` of each configuration, run by .ci/run on a clean clone of commit fee1cae with an empty HOME. "model" marks a figure of the error model fed by block decks at the same corner and seed. "extracted" marks a bench that holds the drawn array, simulated from its extracted layout (capacitance only) with every other block on its schematic. "schematic" marks a bench with no drawn block in it, "configured" a bench of a kit device or of the logic alone, and "layout" the array's own configuration. The area is the drawn array's bounding box. Where a row holds several inputs or samples, the range is given. A dash marks a corner at which the row is not run. The corners are tt at 3.3 V and 27 C, ss at 3.0 V and 0 C with high resistance and capacitance, and ff at 3.6 V and 70 C with low ones, with DVDD at 1.8, 1.62 and 1.98 V. doc/datasheet.md gives the same tables with each row's margin.
 
-signoff/boucla.toml ended in SIGNOFF OPEN: every failed item stands in signoff/pending, which are the rows of the error model and the controller's flow, not built yet, and convert_mc.
+signoff/boucla.toml ended in SIGNOFF OPEN. The one failed row is convert_mc, which stands in signoff/pending as out of reach after three recorded attempts (doc/attempts/). The four planted faults were caught: amp_pcascode_on_vbp by amp_gain, bias_startup_sense_on_vbp by bias_start, amp_load_typed_ten_times by dnl_typical through the model's settling term, and ctrl_strobe_early by the controller bench.
 
 | Row | Limit | Unit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
@@ -27,14 +27,22 @@ signoff/boucla.toml ended in SIGNOFF OPEN: every failed item stands in signoff/p
 | Residue error at the end of the 1 us amplify phase, extracted array with schematic amplifier | at least -0.5, at most 0.5 | LSB | 0.0057005 | 4.6474e-05 | 0.0083378 | extracted |
 | Offset sigma of the comparator at VRM + 100 mV, ladder included | at most 20 | mV | 5.6914 | 5.6427 | 5.8652 | schematic |
 | Offset sigma of the comparator at VRM - 100 mV, ladder included | at most 20 | mV | 4.9954 | 4.9607 | 5.1489 | schematic |
+| Largest \|DNL\| over every code, untrimmed, model fed by transistor benches, worst corner and seed | at most 0.5 | LSB | 0.037358 to 0.15487 | 0.055257 to 0.1745 | 0.034729 to 0.15984 | model |
+| Largest \|DNL\|, stretch target | at most 0.25 | LSB | 0.037358 to 0.15487 | 0.055257 to 0.1745 | 0.034729 to 0.15984 | model |
+| Modelled DNL of the non-split DAC over that of the split DAC, same capacitors | at least 4 |  | 18.894 to 76.4 | 15.265 to 50.853 | 17.898 to 84.281 | model |
+| Largest \|INL\|, endpoint fit, reported only | reported | LSB | 5.8969 to 5.9966 | 5.8469 to 5.9447 | 6.0984 to 6.1994 | model |
 | Input-referred thermal noise at 70 C, estimated from .noise and kT/C | at most 0.23 | mV | 0.182 | 0.17922 | 0.18482 | schematic |
 | Average power from the analog supply and the VRH, VRL and VSUM sources during one conversion | at most 0.35 | mW | 0.14673 to 0.14715 | – | – | extracted |
 | Converted code less the ideal code, DC inputs across full scale, transistors with the controller | at least -12, at most 12 | LSB | -5 to 1 | – | – | extracted |
 | Converted code less the ideal code on six DC inputs, every corner | at least -12, at most 12 | LSB | -5 to 1 | -5 to 1 | -5 to 2 | extracted |
+| Model code less transistor code on six DC inputs, model fed by block benches at the same corner | at least -1, at most 1 | LSB | 0 to 1 | 0 | 0 to 1 | model |
 | Bias generator start-up: time from the supply reaching 90 % until every bias current is within 5 % of its final value | at most 20 | us | 0.39975 | 0.44355 | 0.35993 | schematic |
 | Drawn core area (capacitor array, switches, level shifters), reported only | reported | um2 | 2453 | 2453 | 2453 | configured |
 | Self-checking controller bench around the behavioural converter: failed checks | at most 0 |  | 0 | – | – | configured |
 | Controller outputs that are unknown after reset, Icarus | at most 0 |  | 0 | – | – | configured |
+| Worst setup slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 21.79 | – | – | configured |
+| Worst hold slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 0.1067 | – | – | configured |
+| Routing and DRC violations of the routed controller | at most 0 |  | 0 | – | – | configured |
 | C0 of the unit gate capacitor, C(V) = C0 (1 + a1 V + a2 V^2) fitted over 1.0 to 1.8 V across it | reported | fF | 100.47 | 100.47 | 99.613 | configured |
 | First-order voltage coefficient a1 of the unit gate capacitor | reported | 1/V | 0.29968 | 0.30228 | 0.30769 | configured |
 | Second-order voltage coefficient a2 of the unit gate capacitor | reported | 1/V2 | -0.081529 | -0.082663 | -0.083367 | configured |
@@ -51,8 +59,10 @@ signoff/boucla.toml ended in SIGNOFF OPEN: every failed item stands in signoff/p
 | Code at 1.8052 V after a 1.3 V input less the code at 1.8052 V after a 2.205 V input | at least -1, at most 1 | LSB | 0 | 0 | 0 | extracted |
 | Largest voltage across an array capacitor at the end of each phase from F on, over- and under-range inputs | at most 1.85 | V | 1.8243 | 1.8226 | 1.8262 | extracted |
 | Transient peak across an array capacitor from F on, over- and under-range inputs, reported only | reported | V | 1.8364 | 1.8327 | 1.8424 | extracted |
+| Input-referred offset of the column, model fed by transistor benches, reported only | reported | mV | -10.03 to 18.885 | -11.568 to 20.556 | -8.4178 to 17.218 | model |
+| Largest \|DNL\| over every code, model fed by transistor benches, typical corner without mismatch | at most 0.5 | LSB | 0.03517 | – | – | model |
 
-signoff/boucla_capdac.toml, the drawn array on its own, ended in SIGNOFF PASS: DRC with the kit's KLayout deck and with Magic's full rules, LVS, extraction, the planted layout fault, and these rows at 10 seeds. The kit's mismatch models move only the threshold voltage, so the simulated ratio spread is small, and a real array's ratio error would come mostly from how it is drawn. The extraction gives 1.739 and 1.737 fF from the C1a and C1b gate lines to SUM and sd1.
+signoff/boucla_capdac.toml, the drawn array on its own, ended in SIGNOFF PASS: DRC with the kit's KLayout deck and with Magic's full rules, LVS, extraction, the planted layout fault (capdac_c1b_unit_typed_c2, caught by LVS), and these rows at 10 seeds. The kit's mismatch models move only the threshold voltage, so the simulated ratio spread is small, and a real array's ratio error would come mostly from how it is drawn. The extraction gives 1.739 and 1.737 fF from the C1a and C1b gate lines to SUM and sd1.
 
 | Row | Limit | Unit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
@@ -63,29 +73,38 @@ signoff/boucla_capdac.toml, the drawn array on its own, ended in SIGNOFF PASS: D
 
 The array is one column of ten units, 17.9 um by 137 um (layout/boucla_capdac.py, picture written by the same script): dummy C2 C1a C1b C2 C2 C1b C1a C2 dummy from the bottom, with SUM and sd1 on the left, shielded by VSS, and the mirrored gate lines on the right. The SUM switches sit below the units, and the eight level shifters with the transmission gates they drive above them.
 
-The code error is a smooth bow, from 0 LSB at the bottom through -5 LSB near mid-scale to +1 LSB at the top, which is the INL that the C-V curve of the gate capacitors leaves with a split DAC. At the end of every phase from F on, the largest capacitor voltage was 1.7997 V for normal inputs and 1.826 V in the over-range run, and the transient peaks, on the switching edges, were 1.83 and 1.842 V.
+![DNL and INL](doc/boucla_dnl.png)
 
-The amplifier's offset is the open item of this circuit. It reaches the input about twice, once in F and once through the amplify phases, and with 3.9 mV sigma it takes two of the three convert_mc seeds at ff to -17 and -13 LSB (the third gives -7). For the same reason the over-range input of 2.205 V is not above VRH by more than every seed's offset (signoff/pending, doc/failures.md).
+The model's largest DNL is 0.175 LSB, at ss and the worst of ten seeds, where the comparators' trip points set the ninth digit's odd codes. The non-split DAC on the same capacitors gives 15 to 84 times more. The INL is the smooth bow that the C-V curve of the gate capacitors leaves with a split DAC, about 6 LSB.
+
+![Code error against input](doc/boucla_code_error.png)
+
+On transistors the code error runs from 0 LSB at the bottom through -5 LSB near mid-scale to +1 or +2 LSB at the top, and the model, fed only by block decks at the same corner, gives the same code or one more at all eighteen agree inputs. At the end of every phase from F on, the largest capacitor voltage was 1.7997 V for normal inputs and 1.826 V in the over-range run, and the transient peaks, on the switching edges, were 1.83 and 1.842 V.
+
+The amplifier's offset is the open item of this circuit. It reaches the input about twice, once in F and once through the amplify phases, so the column's input-referred offset spans -11.6 to +20.6 mV over the 30 seeds of model_dnl, and it takes two of the three convert_mc seeds at ff to -17 and -13 LSB (the third gives -7). For the same reason the over-range input of 2.205 V is not above VRH by more than every seed's offset (signoff/pending, doc/failures.md).
 
 ## CI time
 
-The whole .ci/run took 14 min 52 s on 8 cores and 71.4 CPU-minutes (4229 s of user and 57 s of system time, all of it counted by /usr/bin/time), while `make crossings` ran beside it on three more cores. Summed wall time of each bench's runs, in the same CI run, which bounds its CPU time from above:
+The whole .ci/run of fee1cae took 23 min 16 s on 8 cores and 147.1 CPU-minutes (8714 s of user and 112 s of system time, all of it counted by /usr/bin/time). The run of 1b968c8 just before it, with the same benches and the same figures, took 20 min 1 s and 136.3 CPU-minutes. On 2 cores it would take about 75 minutes by that CPU time; it was not run there. Summed wall time of each bench's runs in the run of fee1cae, from the start of each run to its log's last write, which bounds its CPU time from above while eight runs share the machine:
 
 | Bench | Runs | Minutes | Each |
 |---|---|---|---|
-| convert | 26 | 32.9 | 76 s |
-| comp_offset | 90 | 21.9 | 15 s |
-| overrange | 3 | 13.8 | 4.6 min |
-| ovr_offset | 90 | 12.5 | 8 s |
-| settle | 3 | 6.0 | 2.0 min |
-| amp_offset | 90 | 2.6 | 1.8 s |
-| amp_loop, amp_dc, bias_start, noise, cv, ctrl_bench | 16 | 3.4 | |
-| faults (two, each rerun at every corner) | 6 | 0.3 | the check's own wall time |
-| boucla_capdac.toml, whole | | 1.3 | |
+| agree (a conversion and the model's block decks) | 18 | 41.2 | 137 s |
+| convert | 26 | 31.2 | 72 s |
+| model_dnl | 31 | 28.1 | 54 s |
+| comp_offset | 90 | 14.7 | 10 s |
+| overrange | 3 | 12.4 | 4.1 min |
+| ovr_offset | 90 | 12.1 | 8 s |
+| amp_offset | 90 | 5.4 | 4 s |
+| settle | 3 | 4.2 | 84 s |
+| ctrl_flow (OpenROAD on 2 cores) | 1 | 2.6 | 157 s |
+| amp_loop, amp_dc, bias_start, noise, cv, ctrl_bench | 16 | 3.0 | |
+| faults (four, each rerun once) | 4 | 1.0 | the check's own wall time |
+| boucla_capdac.toml, whole | | 0.4 | |
 
-One extracted conversion took 61 s of CPU at tt on a quiet machine, against 100 s with the configuration's reltol of 1e-4, so convert and overrange set reltol = 1e-3 in their decks. At tt the six convert_all inputs gave the same codes at both tolerances. At ss and ff seven of the twelve inputs were also run at 1e-4, with the earlier 24/1 input pair, and gave the same codes, and the other five were not run.
+On a quiet machine at tt, one agree run took 46 s of CPU for its conversion and 48 s for its block decks, and one model_dnl run 45 s for its decks and 0.3 s for the model itself. One extracted conversion took 61 s of CPU at tt on a quiet machine, against 100 s with the configuration's reltol of 1e-4, so convert and overrange set reltol = 1e-3 in their decks. At tt the six convert_all inputs gave the same codes at both tolerances. At ss and ff seven of the twelve inputs were also run at 1e-4, with the earlier 24/1 input pair, and gave the same codes, and the other five were not run.
 
-What is not met or not built yet is listed in signoff/pending, which CI prints before the verdict. The error model, the controller's flow and the datasheet are not built yet.
+What is not met is listed in signoff/pending, which CI prints before the verdict.
 
 ## Error model
 

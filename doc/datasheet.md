@@ -16,6 +16,25 @@ Two dynamic comparators at VRCH = 1.9 V and VRCL = 1.7 V, taken from a resistor 
 | boucla_ovr | static over-range detector, trips about 10 mV above the VRH pin |
 | boucla_ctrl | SystemVerilog controller: phase sequencer, over-range hold and shift-add |
 
+## Key figures
+
+The figures are from the CI run named under Results, at the worst of the tt, ss and ff corners unless a corner is given.
+
+| Quantity | Value | From |
+|---|---|---|
+| Resolution | 10 bits, codes 0 to 1022, LSB 0.78125 mV | design |
+| Conversion time | 385 clocks, 19.25 us at 20 MHz | controller |
+| Largest \|DNL\|, untrimmed, 10 seeds at each corner | 0.175 LSB (ss) | model |
+| Largest \|INL\|, endpoint fit | 6.2 LSB, a smooth bow from the C-V curve | model |
+| Non-split DAC's DNL over the split DAC's, same capacitors | 15 or more | model |
+| Input-referred noise at 70 C | 0.185 mV rms, an estimate from .noise and kT/C | schematic |
+| Input-referred offset of the column, 30 seeds | -11.6 to +20.6 mV | model |
+| Average power at tt and 3.3 V | 0.147 mW | extracted array |
+| Residue amplifier gain and phase margin | 79.3 dB and 76.8 deg | extracted array |
+| Drawn area of the capacitor array, switches and level shifters | 2453 um2, 17.9 um by 137 um | layout |
+
+The amplifier, bias, ladder, comparators and detector are not drawn yet, so the column's whole area is not known.
+
 ## Pins
 
 ### boucla_adc
@@ -157,7 +176,7 @@ The amplifier's input offset reaches the input about twice, once in F and once t
 
 ## Results
 
-PLACEHOLDER (run): the CI run that every figure and plot below comes from, named by its commit and verdict, is filled in here from the final CI run.
+Every figure and plot below comes from one CI run: .ci/run on a clean clone of commit fee1cae with an empty HOME, 23 min on 8 cores. signoff/boucla.toml ended in SIGNOFF OPEN, with convert_mc the one failed row, which stands in signoff/pending as out of reach after three recorded attempts. signoff/boucla_capdac.toml ended in SIGNOFF PASS. Each planted fault (two in circuits, one in the layout and one in the logic) was caught.
 
 The tables are made by `tools/results_table.py --datasheet` from the run's spec/values.csv. The From column says where each figure comes from:
 
@@ -172,13 +191,62 @@ The tables are made by `tools/results_table.py --datasheet` from the run's spec/
 
 Where a row holds several inputs or samples, the range is given, and the margin is taken at the worst of them against the nearer limit. A negative margin is an unmet row. A dash marks a corner at which the row is not run. Rows marked reported only, and the stretch rows, gate nothing.
 
-PLACEHOLDER (table, signoff/boucla.toml with signoff/boucla.limits.toml): output of `python3 tools/results_table.py --datasheet build/signoff/boucla/spec/values.csv signoff/boucla.limits.toml signoff/boucla.toml` for the run above, followed by the rows that the run leaves unmet or not run, each with its reason from signoff/pending.
+The column, signoff/boucla.toml with its locked limits (`make datasheet-tables`):
 
-PLACEHOLDER (table, signoff/boucla_capdac.toml): output of `python3 tools/results_table.py --datasheet build/signoff/boucla_capdac/spec/values.csv signoff/boucla_capdac.limits.toml signoff/boucla_capdac.toml` for the run above.
+| Row | Limit | Unit | tt | ss | ff | Margin | From |
+|---|---|---|---|---|---|---|---|
+| Residue amplifier DC gain, lowest over 1.4 to 2.2 V out | at least 72 | dB | 83.068 | 79.308 | 81.983 | 7.308 | extracted |
+| Residue amplifier phase margin on its switched-capacitor load, lowest over its feedback phases | at least 60 | deg | 78.845 | 79.804 | 76.802 | 16.8 | extracted |
+| Residue error at the end of the 1 us amplify phase, extracted array with schematic amplifier | at least -0.5, at most 0.5 | LSB | 0.0057005 | 4.6474e-05 | 0.0083378 | 0.4917 | extracted |
+| Offset sigma of the comparator at VRM + 100 mV, ladder included | at most 20 | mV | 5.6914 | 5.6427 | 5.8652 | 14.13 | schematic |
+| Offset sigma of the comparator at VRM - 100 mV, ladder included | at most 20 | mV | 4.9954 | 4.9607 | 5.1489 | 14.85 | schematic |
+| Largest \|DNL\| over every code, untrimmed, model fed by transistor benches, worst corner and seed | at most 0.5 | LSB | 0.037358 to 0.15487 | 0.055257 to 0.1745 | 0.034729 to 0.15984 | 0.3255 | model |
+| Largest \|DNL\|, stretch target | at most 0.25 | LSB | 0.037358 to 0.15487 | 0.055257 to 0.1745 | 0.034729 to 0.15984 | 0.0755 | model |
+| Modelled DNL of the non-split DAC over that of the split DAC, same capacitors | at least 4 |  | 18.894 to 76.4 | 15.265 to 50.853 | 17.898 to 84.281 | 11.27 | model |
+| Largest \|INL\|, endpoint fit, reported only | reported | LSB | 5.8969 to 5.9966 | 5.8469 to 5.9447 | 6.0984 to 6.1994 | – | model |
+| Input-referred thermal noise at 70 C, estimated from .noise and kT/C | at most 0.23 | mV | 0.182 | 0.17922 | 0.18482 | 0.04518 | schematic |
+| Average power from the analog supply and the VRH, VRL and VSUM sources during one conversion | at most 0.35 | mW | 0.14673 to 0.14715 | – | – | 0.2029 | extracted |
+| Converted code less the ideal code, DC inputs across full scale, transistors with the controller | at least -12, at most 12 | LSB | -5 to 1 | – | – | 7 | extracted |
+| Converted code less the ideal code on six DC inputs, every corner | at least -12, at most 12 | LSB | -5 to 1 | -5 to 1 | -5 to 2 | 7 | extracted |
+| Model code less transistor code on six DC inputs, model fed by block benches at the same corner | at least -1, at most 1 | LSB | 0 to 1 | 0 | 0 to 1 | 0 | model |
+| Bias generator start-up: time from the supply reaching 90 % until every bias current is within 5 % of its final value | at most 20 | us | 0.39975 | 0.44355 | 0.35993 | 19.56 | schematic |
+| Drawn core area (capacitor array, switches, level shifters), reported only | reported | um2 | 2453 | 2453 | 2453 | – | configured |
+| Self-checking controller bench around the behavioural converter: failed checks | at most 0 |  | 0 | – | – | 0 | configured |
+| Controller outputs that are unknown after reset, Icarus | at most 0 |  | 0 | – | – | 0 | configured |
+| Worst setup slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 21.79 | – | – | 21.79 | configured |
+| Worst hold slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 0.1067 | – | – | 0.1067 | configured |
+| Routing and DRC violations of the routed controller | at most 0 |  | 0 | – | – | 0 | configured |
+| C0 of the unit gate capacitor, C(V) = C0 (1 + a1 V + a2 V^2) fitted over 1.0 to 1.8 V across it | reported | fF | 100.47 | 100.47 | 99.613 | – | configured |
+| First-order voltage coefficient a1 of the unit gate capacitor | reported | 1/V | 0.29968 | 0.30228 | 0.30769 | – | configured |
+| Second-order voltage coefficient a2 of the unit gate capacitor | reported | 1/V2 | -0.081529 | -0.082663 | -0.083367 | – | configured |
+| Current into the over-range detector's input at OUT = 2.2 V | at most 0.2 | nA | 1.7347e-09 | 8.6736e-10 | 3.4694e-09 | 0.2 | extracted |
+| Residue amplifier input-referred offset in the amplify configuration, OUT at VRM, every mismatch sample | reported | mV | -8.8945 to 8.5024 | -9.9353 to 9.3711 | -7.8077 to 7.5803 | – | extracted |
+| Offset sigma of the comparator at VRM + 100 mV, sized for the ninth digit | at most 8 | mV | 5.6914 | 5.6427 | 5.8652 | 2.135 | schematic |
+| Offset sigma of the comparator at VRM - 100 mV, sized for the ninth digit | at most 8 | mV | 4.9954 | 4.9607 | 5.1489 | 2.851 | schematic |
+| Over-range detector trip point above the VRH pin, every sample | at least 0, at most 20 | mV | 6.9435 to 14.903 | 5.9835 to 14.064 | 8.6465 to 16.546 | 3.454 | schematic |
+| Largest voltage across an array capacitor at the end of each phase from F on, normal inputs | at most 1.85 | V | 1.7996 to 1.7996 | 1.7996 to 1.7997 | 1.7995 to 1.7995 | 0.05032 | extracted |
+| Transient peak across an array capacitor from F on, normal inputs, reported only | reported | V | 1.8168 to 1.8282 | 1.8173 to 1.8303 | 1.8137 to 1.8199 | – | extracted |
+| Converted code less the ideal code at 1.8052 V, fixed mismatch seeds | at least -12, at most 12 | LSB | – | – | -17 to -7 | -5 | extracted |
+| Code of a 2.205 V input, above VRH by more than any offset of the column | at least 1022, at most 1022 |  | 1022 | 1022 | 1022 | 0 | extracted |
+| Code of a 1.3 V input, below VRL | at least 0, at most 0 |  | 0 | 0 | 0 | 0 | extracted |
+| Code at 1.8052 V after a 1.3 V input less the code at 1.8052 V after a 2.205 V input | at least -1, at most 1 | LSB | 0 | 0 | 0 | 1 | extracted |
+| Largest voltage across an array capacitor at the end of each phase from F on, over- and under-range inputs | at most 1.85 | V | 1.8243 | 1.8226 | 1.8262 | 0.02378 | extracted |
+| Transient peak across an array capacitor from F on, over- and under-range inputs, reported only | reported | V | 1.8364 | 1.8327 | 1.8424 | – | extracted |
+| Input-referred offset of the column, model fed by transistor benches, reported only | reported | mV | -10.03 to 18.885 | -11.568 to 20.556 | -8.4178 to 17.218 | – | model |
+| Largest \|DNL\| over every code, model fed by transistor benches, typical corner without mismatch | at most 0.5 | LSB | 0.03517 | – | – | 0.4648 | model |
+
+One row is unmet. convert_mc, three mismatch seeds of a whole conversion at 1.8052 V at ff, gives -7, -17 and -13 LSB against 12. The amplifier's offset reaches the input about twice, once in F and once through the amplify phases, and the column_offset row above gives the input-referred offset that results. The three attempts to bring it in are recorded in doc/attempts/. An imager that converts the reset and the signal level of each pixel and subtracts them (digital CDS) removes this offset, but the code of a single conversion carries it.
+
+The drawn array on its own, signoff/boucla_capdac.toml, with DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction clean. The kit's mismatch models move only the threshold voltage, so the simulated ratio spread is small, and a real array's ratio error would come mostly from how it is drawn.
+
+| Row | Limit | Unit | tt | ss | ff | Margin | From |
+|---|---|---|---|---|---|---|---|
+| C1a/C1b - 1 by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array; the kit's mismatch moves only the threshold voltage, so the spread comes mostly from the drawn array | at least -0.05, at most 0.05 | % | -0.0062789 to 0.0064757 | -0.0058801 to 0.0058807 | -0.0068837 to 0.0070812 | 0.04292 | layout |
+| C1/C2 - 1 (C1 = C1a + C1b) by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array; the kit's mismatch moves only the threshold voltage, so the spread comes mostly from the drawn array | at least -0.05, at most 0.05 | % | -0.0047507 to 0.0076022 | -0.0079381 to 0.0045084 | -0.0086206 to 0.0039587 | 0.04138 | layout |
 
 ### Plots
 
-The plots are written by `make plots` from the run folder of the column's configuration. Each names that folder in its title, with the kind of netlist its data come from.
+The plots were written by `python3 -m tools.plots /tmp/ci_clone2/build/signoff/boucla --name "CI run of fee1cae"` (what `make plots` runs, with the run named) from the run folder of the column's configuration in that CI run. Each names that folder in its title, with the kind of netlist its data come from.
 
 ![Loop gain and phase](boucla_loop.png)
 
