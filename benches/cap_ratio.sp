@@ -2,8 +2,9 @@ Capacitor ratios of the drawn array, by charge at the array's bias
 * SUM is held at 0.4 V by a source through 100 ohm. One gate line at a time
 * steps from 1.79 to 1.81 V through its own switch and back, and the charge
 * that reaches SUM through the array and s1s is taken from the holding source.
-* The kit's mismatch models move only the threshold voltage, so the spread of
-* these ratios comes mostly from the drawn array, not from the seeds.
+* The kit's models leave out the oxide-thickness mismatch, so the capacitors' own
+* random mismatch is not in these ratios, which show what the drawing adds. The
+* error model draws the random part for each seed.
 .param vdd=3.3 vddd=1.8
 .param level=1.8 step=20m
 .param low={level - step/2} high={level + step/2}

@@ -6,7 +6,7 @@ Gate capacitor C-V of one array unit at the summing-node bias
 
 vsum sum 0 0.4
 vgate gate 0 pwl(0 1.3 1u 1.3 11u 2.3)
-xunit sum gate sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xunit sum gate sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
 
 .control
 set wr_singlescale

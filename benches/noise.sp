@@ -15,38 +15,47 @@ rvsum vsum_source vsum 100
 * amplifier and bias as in the column
 * The comparators are left off OUT. With strobe low their latch holds on
 * nfet_g5v0d10v5 devices whose noise reads negative, and their input gates,
-* a few fF against nearly 1 pF, could only lower the noise.
+* a few fF against about 4 pF, could only lower the noise.
 xbias avdd 0 vbp vbpc vbnc vbn boucla_bias
 xamp avdd 0 vsum sum out vbp vbpc vbnc vbn boucla_amp
 
-* capacitors: array units, C2 four, C1a two, C1b two
-xc2_0 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xc2_1 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xc2_2 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xc2_3 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xc1a_0 sd1 ga sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xc1a_1 sd1 ga sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xc1b_0 sd1 gb sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xc1b_1 sd1 gb sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
+* capacitors: array units, C2 eight, C1a four, C1b four
+xc2_0 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc2_1 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc2_2 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc2_3 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc2_4 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc2_5 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc2_6 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc2_7 sum g2 sum 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc1a_0 sd1 ga sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc1a_1 sd1 ga sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc1a_2 sd1 ga sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc1a_3 sd1 ga sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc1b_0 sd1 gb sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc1b_1 sd1 gb sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc1b_2 sd1 gb sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xc1b_3 sd1 gb sd1 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
 
 * on-switches of the amplify phase
 * An on nfet_g5v0d10v5 reads negative noise in .noise, so each switch is a
 * res_high_po of its on-resistance at tt, 70 C, OUT = 1.8 V: fb 0.9 kohm,
-* ahi 3.5 kohm, blo 1.25 kohm, s1s 3.2 kohm (w=1 gives 381 + 333 l ohm).
+* ahi 3.5 kohm, blo 1.25 kohm, s1s 0.64 kohm (w=1 gives 381 + 333 l ohm).
 xfb_on out g2 0 sky130_fd_pr__res_high_po w=1 l=1.55
 xahi_on vrh ga 0 sky130_fd_pr__res_high_po w=1 l=9.4
 xblo_on vrl gb 0 sky130_fd_pr__res_high_po w=1 l=2.6
-xs1s_on sd1 sum 0 sky130_fd_pr__res_high_po w=1 l=8.5
+xs1s_on sd1 sum 0 sky130_fd_pr__res_high_po w=1 l=0.79
 
-* wiring, as in boucla_capdac and boucla_adc
-cw_sum sum 0 4f
-cw_sd1 sd1 0 4f
-cw_ga ga 0 8f
-cw_gb gb 0 8f
-cw_g2 g2 0 10f
-cw_out out 0 27f
-cw_vrh vrh 0 20f
-cw_vrl vrl 0 20f
+* wiring, boucla_capdac's extracted capacitance of each net, all taken to ground,
+* and boucla_adc's estimate on OUT
+cw_sum sum 0 56f
+cw_sd1 sd1 0 52f
+cw_ga ga 0 70f
+cw_gb gb 0 71f
+cw_g2 g2 0 83f
+cw_out out 0 36f
+cw_vrh vrh 0 16f
+cw_vrl vrl 0 11f
 cw_bias vbp 0 5f
 cw_biasc vbpc 0 5f
 cw_biasnc vbnc 0 5f
@@ -61,7 +70,7 @@ lservo servo sum 1e12
 * one array unit at 1.4 V across, for the capacitance
 vunit_gate unit_gate 0 dc 1.8 ac 1
 vunit_sd unit_sd 0 dc 0.4
-xunit unit_sd unit_gate unit_sd 0 sky130_fd_pr__nfet_01v8 w=5.4 l=3 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xunit unit_sd unit_gate unit_sd 0 sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566 as=1.566 pd=11.38 ps=11.38
 
 * simulator temperature in kelvin
 btemp kelvin 0 v=temper+273.15
@@ -95,8 +104,8 @@ let highest = {$spectrum_plot}.highest
 * cycle k = 1..8, kT/C1 + kT/C2 and the amplifier's noise at OUT, held in
 * that cycle's residue with weight 4^-k (together 0.3333).
 let boltzmann = 1.380649e-23
-let c1 = 4 * c_unit
-let c2 = 4 * c_unit
+let c1 = 8 * c_unit
+let c2 = 8 * c_unit
 let weight = (1 - 4^(-8)) / 3
 let sample_var = boltzmann * tk / (c1 + c2)
 let cycle_ktc_var = weight * boltzmann * tk * (1 / c1 + 1 / c2)

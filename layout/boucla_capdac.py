@@ -76,8 +76,8 @@ PAD_Y = 0.34                                     # via and gate pads, above m1.6
 
 # Design values
 SD = 0.29                    # source/drain strip, as the schematic's ad = 0.29 W
-UNIT_W, UNIT_L = 5.4, 3.0
-UNIT_PITCH = 4.0
+UNIT_W, UNIT_L = 5.4, 6.0
+UNIT_PITCH = 7.0
 COL_GAP = 0.4
 TRACK = 0.5
 BUS_W, BUS_PITCH = 0.4, 0.8
@@ -359,10 +359,14 @@ def draw_slice(cell, index, name, gates):
 
 # Capacitor array, bottom to top as in the schematic
 
-UNITS = ["dummy", "c2", "c1a", "c1b", "c2", "c2", "c1b", "c1a", "c2", "dummy"]
+# The row is mirrored about its middle, and the units of C1a, of C1b and of C2 have
+# the same mean squared distance from it, so that linear and quadratic gradients
+# along the column cancel in both ratios.
+UNITS = ["dummy", "c2", "c1a", "c1b", "c2", "c1b", "c2", "c2", "c1a",
+         "c1a", "c2", "c2", "c1b", "c2", "c1b", "c1a", "c2", "dummy"]
 GATE_NET = {"c2": "g2", "c1a": "ga", "c1b": "gb"}
 ARRAY_X = 4.0
-ARRAY_BASE = 5.0
+ARRAY_BASE = 6.5
 ARRAY_TOP = ARRAY_BASE + (len(UNITS) - 1) * UNIT_PITCH + 2 * SD + UNIT_L
 SHIELD_X = (0.8, 1.2)
 SUM_X, SD1_X = 1.8, 2.6
@@ -371,6 +375,7 @@ LEFT_TAP_X = (3.0, 3.0 + TAP_W)
 RIGHT_TAP_X = (ARRAY_X + UNIT_W + 0.8, ARRAY_X + UNIT_W + 0.8 + TAP_W)
 SLICE_BASE = ARRAY_TOP + 2.5
 SWITCH_Y = 2.6
+SUM_SWITCH_W = 2.0
 
 
 def draw_array(cell):
@@ -418,7 +423,7 @@ def draw_array(cell):
     ends = (ARRAY_BASE - 0.5, ARRAY_TOP + 0.5)
     p.rect(LI, SHIELD_X[0], ends[0] - 0.2, LEFT_TAP_X[1], ends[1] + 0.2)
     for x in (SUM_X, SD1_X):
-        vwire(p, M2, x, SWITCH_Y + 0.25 - PAD_Y / 2, ARRAY_TOP, BUS_W)
+        vwire(p, M2, x, SWITCH_Y + SUM_SWITCH_W / 2 - PAD_Y / 2, ARRAY_TOP, BUS_W)
     for xs in (SHIELD_X, INNER_SHIELD_X):
         p.rect(M2, xs[0], ends[0] - 0.2, xs[1], ends[1] + 0.2)
     p.rect(M3, TRUNK_X["vss"] - TRUNK_W / 2, ends[0] - 0.2, INNER_SHIELD_X[1] + 0.1, ends[1] + 0.2)
@@ -433,7 +438,7 @@ def draw_array(cell):
 def draw_switches(cell):
     """rst, s1s and s1v in one strip under the SUM and sd1 buses: vsum | rst | sum | s1s | sd1 | s1v | vsum."""
     p = Place(cell)
-    y0, w, l = SWITCH_Y, 0.5, 0.15
+    y0, w, l = SWITCH_Y, SUM_SWITCH_W, 0.15
     pitch = SD1_X - SUM_X
     strips = [SUM_X - pitch, SUM_X, SD1_X, SD1_X + pitch]
     half = (pitch - l) / 2

@@ -9,10 +9,11 @@ import numpy as np
 import pytest
 
 import model
-from model import column
+from model import column, oxide
 from model.__main__ import main as command
 from model.column import Amplifier
 from model.params import NAMES
+from tools.model_dnl import ARRAY_NETLIST, oxide_figures
 
 IDEAL = {
     "vrh": 2.2, "vrl": 1.4, "vsum": 0.4,
@@ -399,3 +400,137 @@ def test_command_exit_status(tmp_path):
     run = subprocess.run([sys.executable, "-m", "model", str(path)], capture_output=True, text=True,
                          cwd=Path(__file__).resolve().parents[1])
     assert run.returncode == 1 and "Error: model:" in run.stderr and run.stdout == ""
+
+
+# oxide term
+
+ARRAY = """* array
+.subckt boucla_capdac vss sum sd1 ga gb g2
+xdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=6
+xc2_0 sum g2 sum vss sky130_fd_pr__nfet_01v8 w=5.4 l=6 ad=1.566
++ as=1.566
+xc1a_0 sd1 ga sd1 vss sky130_fd_pr__nfet_01v8 w=5.4 l=3
+xc1a_1 sd1 ga sd1 vss sky130_fd_pr__nfet_01v8 w=5.4 l=3
+* xc1b_9 sd1 gb sd1 vss sky130_fd_pr__nfet_01v8 w=99 l=99
+xc1b_0 sd1 gb sd1 vss sky130_fd_pr__nfet_01v8 w=2.7 l=12 m=2
+xs1s sd1 s1s sum vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xsmp vin smp_n ga vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+.ends boucla_capdac
+"""
+
+
+def test_units_are_read_from_the_netlist():
+    units = oxide.read_units(ARRAY)
+    assert [(unit.name, unit.capacitor) for unit in units] == [
+        ("xc2_0", "c2"), ("xc1a_0", "c1a"), ("xc1a_1", "c1a"), ("xc1b_0", "c1b")]
+    assert units[0].area_um2 == pytest.approx(32.4)
+    assert units[1].sigma == pytest.approx(3.443e-3 / np.sqrt(16.2))
+    assert units[3].area_um2 == pytest.approx(64.8)
+
+
+def test_units_of_the_drawn_array():
+    units = oxide.read_netlist(ARRAY_NETLIST)
+    counts = {name: sum(unit.capacitor == name for unit in units) for name in oxide.CAPACITORS}
+    assert counts == {"c1a": 4, "c1b": 4, "c2": 8}
+    assert {(unit.width_um, unit.length_um, unit.mult) for unit in units} == {(5.4, 6.0, 1.0)}
+
+
+@pytest.mark.parametrize("text", [
+    ARRAY.replace(".subckt boucla_capdac", ".subckt boucla_other"),
+    ARRAY.replace(".ends boucla_capdac\n", ""),
+    ARRAY.replace("xc1b_0 sd1 gb sd1", "xc1b_0 sd1 gb sum"),
+    ARRAY.replace("xc1b_0 sd1 gb sd1", "xc1b_0 sd1 ga sd1"),
+    ARRAY.replace("w=2.7 l=12", "w=2.7u l=12"),
+    ARRAY.replace("w=2.7 l=12", "l=12"),
+    ARRAY.replace("w=2.7 l=12", "w=0 l=12"),
+    ARRAY.replace("m=2", "m=1.5"),
+    ARRAY.replace("l=6 ad=1.566", "l=6 ad 1.566"),
+    ARRAY.replace("xc1a_1 ", "xc1a_0 "),
+    ARRAY.replace("ad=1.566\n+", "ad=\n+ junk"),
+    ARRAY + ARRAY,
+])
+def test_a_garbled_netlist_is_refused(text):
+    with pytest.raises(model.ParameterError):
+        oxide.read_units(text)
+
+
+def test_a_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(model.ParameterError):
+        oxide.read_netlist(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("environment, seed", [
+    ({"SIGNOFF_SEED": "7"}, 7), ({"SIGNOFF_SEED": "100004"}, 100004), ({"SIGNOFF_SEED": ""}, None)])
+def test_seed_from_signoff(environment, seed):
+    assert oxide.seed_from(environment) == seed
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_SEED": "7x"}, {"SIGNOFF_SEED": "0"}, {"SIGNOFF_SEED": "-3"}])
+def test_a_missing_or_garbled_seed_is_refused(environment):
+    with pytest.raises(model.ParameterError):
+        oxide.seed_from(environment)
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.0, True, "3"])
+def test_a_draw_needs_a_whole_seed(seed):
+    with pytest.raises(model.ParameterError):
+        oxide.unit_errors(oxide.read_units(ARRAY), seed)
+
+
+def test_the_draw_repeats_for_a_seed_and_differs_between_seeds():
+    units = oxide.read_netlist(ARRAY_NETLIST)
+    first, again, other = (oxide.draw(units, seed) for seed in (3, 3, 4))
+    assert first == again
+    assert all(first[name] != other[name] for name in oxide.CAPACITORS)
+    assert oxide.draw(units, None) == {"c1a": 0.0, "c1b": 0.0, "c2": 0.0}
+
+
+def test_unit_sigma_follows_the_kit_coefficient():
+    small = oxide.Unit("small", "c2", 5.4, 3.0)
+    large = oxide.Unit("large", "c2", 5.4, 12.0)
+    errors = oxide.unit_errors([small, large] * 20000, seed=11)
+    # 20000 draws each read a sigma to about 0.5 %, so 2 % catches a square root of 2
+    assert np.std(errors[0::2]) == pytest.approx(3.443e-3 / np.sqrt(16.2), rel=0.02)
+    assert np.std(errors[1::2]) == pytest.approx(3.443e-3 / np.sqrt(64.8), rel=0.02)
+    assert abs(np.mean(errors[0::2])) < 3 * 3.443e-3 / np.sqrt(16.2) / np.sqrt(20000)
+
+
+def test_capacitor_errors_average_their_units_by_area():
+    units = [oxide.Unit("a0", "c1a", 5.4, 6.0), oxide.Unit("a1", "c1a", 5.4, 6.0),
+             oxide.Unit("b0", "c1b", 5.4, 3.0), oxide.Unit("b1", "c1b", 5.4, 9.0), oxide.Unit("two", "c2", 5.4, 6.0)]
+    result = oxide.capacitor_errors(units, [1e-3, 3e-3, 4e-3, -4e-3, -2e-3])
+    assert result == pytest.approx({"c1a": 2e-3, "c1b": -2e-3, "c2": -2e-3})
+    # four units of 5.4 x 6 together: sigma 3.443e-3 / sqrt(129.6)
+    drawn = oxide.read_netlist(ARRAY_NETLIST)
+    samples = np.array([oxide.draw(drawn, seed)["c1a"] for seed in range(1, 3001)])
+    assert np.std(samples) == pytest.approx(3.443e-3 / np.sqrt(4 * 32.4), rel=0.05)
+
+
+def test_oxide_figures_add_to_the_measured_ratios():
+    measured = {"c1a": 1001e-15, "c1b": 1000e-15, "c2": 2000e-15, "vrh": 2.2}
+    errors = {"c1a": 1e-3, "c1b": -1e-3, "c2": 0.5e-3}
+    figures = oxide_figures(measured, errors, 16)
+    assert figures["oxide_units"] == 16
+    assert figures["c1a_c1b_pct"] == pytest.approx(0.1)
+    assert figures["c1_c2_pct"] == pytest.approx(0.05)
+    assert figures["oxide_c1a_c1b_pct"] == pytest.approx(0.2002, rel=1e-3)
+    assert figures["oxide_c1_c2_pct"] == pytest.approx(-0.05, abs=2e-4)
+    assert figures["total_c1a_c1b_pct"] == pytest.approx(0.3004, rel=1e-3)
+    assert figures["total_c1_c2_pct"] == pytest.approx(0.0, abs=3e-4)
+    assert oxide.apply(measured, errors)["vrh"] == 2.2
+
+    bare = oxide_figures(measured, dict.fromkeys(errors, 0.0), 0)
+    assert "oxide_c1a_c1b_pct" not in bare and bare["oxide_units"] == 0
+    assert bare["total_c1a_c1b_pct"] == pytest.approx(bare["c1a_c1b_pct"])
+
+
+def test_the_oxide_term_moves_the_dnl_as_a_ratio_error():
+    units = oxide.read_netlist(ARRAY_NETLIST)
+    errors = oxide.draw(units, 5)
+    moved = model.load_params(oxide.apply(IDEAL, errors))
+    # code 383 takes 256 (C1a - C1b)/(C1a + C1b) from the mid reference and 124 e from C1/C2 = 1 + e
+    ratio = (1 + errors["c1a"]) / (1 + errors["c1b"])
+    radix = (2 + errors["c1a"] + errors["c1b"]) / 2 / (1 + errors["c2"]) - 1
+    hand = 256 * (ratio - 1) / (ratio + 1) + 124 * radix
+    assert abs(hand) > 0.02
+    assert code_dnl(dnl_of(moved), 383) == pytest.approx(hand, rel=0.02)

@@ -7,9 +7,9 @@ from tools.measures import MeasureError, read_values, run_log
 
 NAMES = ["q_c1a_pc", "q_c1b_pc", "q_c1_pc", "q_c2_pc", "vrh_step_v", "out_step_v"]
 
-# Plausible values, fF: two units of about 125 fF for C1a and C1b, four for C1 and C2
-HALF_RANGE = (180.0, 330.0)
-WHOLE_RANGE = (360.0, 660.0)
+# Plausible values, fF: four units of about 250 fF for C1a and C1b, eight for C1 and C2
+HALF_RANGE = (720.0, 1320.0)
+WHOLE_RANGE = (1440.0, 2640.0)
 
 # C1 measured directly against C1a + C1b: the same small-signal charges, so they
 # agree to the simulator's precision unless a window or a switch went wrong.

@@ -12,6 +12,8 @@ Each failure met while building the column, with its cause and the fix taken. Th
 
 **C1a carried 1.816 V for one clock after each DAC opening.** The DAC transmission gate at VRH, whose PMOS half dominates near 2.2 V, injects charge onto the gate line as it opens, in the one-clock gap where both the gate line and sd1 float (convert at tt, vin = 1.5 V, round 3). The excess lasts one clock, ends when s1o and s1v close, and stays well under 1.85 V, so it is reported as the transient peak beside the capacitor-voltage row, which is judged at the end of each phase.
 
+**cap_ratio could not read C1 at ss on the array of four times the gate area.** Its check that C1, stepped whole, equals C1a plus C1b to 1e-4 failed at ss sample 6 (2020.59 against 2020.84 fF), and every ss sample was short by 4e-5 to 1.2e-4. At 300 ns C1's charge was still 0.6 % short of its value at 390 ns, a time constant near 20 ns. The s1s switch, an nfet_01v8 of W = 0.5 with 4.8 kOhm at ss and 0 C, now carried 2 pF where it had carried 0.5 pF. With s1s at W = 2 (0.85 kOhm) the same sample agreed to the printed digits, so s1s, s1v and rst were all made W = 2. That brings their time constants back under those of the smaller array and keeps their injection on SUM, in volts, about as it was. A tighter reltol did not help (1e-5 gave the same shortfall).
+
 ## Residue amplifier and bias
 
 **Gain fell to 51 dB at ss with OUT at 1.4 V.** Impact-ionisation current in the PMOS cascodes left through a well tied to AVDD. Each cascode now sits in its own well, tied to its source.

@@ -11,7 +11,7 @@ A JSON object with exactly these names, in SI units. A missing, unknown, repeate
 | Name | Unit | Meaning | Source |
 |---|---|---|---|
 | vrh, vrl, vsum | V | references as they arrive at the pins | step deck, the bench's sources through their impedance |
-| c1a, c1b, c2 | F | C0 of each capacitor | cap_ratio's deck on the extracted array, divided by C(1.4 V)/C0 |
+| c1a, c1b, c2 | F | C0 of each capacitor | cap_ratio's deck on the extracted array, divided by C(1.4 V)/C0, and in model_dnl moved by the oxide term |
 | a1, a2 | 1/V, 1/V^2 | C(V) = C0 (1 + a1 V + a2 V^2) over 1.0 to 1.8 V | C-V fit of the unit |
 | c_sum | F | linear capacitance of SUM to fixed nodes, the amplifier's input included | sum_cap deck |
 | gain_out_v, gain_db | V, dB | open-loop gain at rising output levels, interpolated in dB and held flat outside | amp_dc |
@@ -23,6 +23,24 @@ A JSON object with exactly these names, in SI units. A missing, unknown, repeate
 | offset_a_v | V | OUT error at the end of every later A(k), which follows a hold | step deck, from A(2) |
 | amp_noise_v | V | amplifier's rms noise at OUT | noise |
 | temp_c | C | temperature of the kT/C terms | noise deck, the corner's temperature |
+
+## Oxide term
+
+The kit's reference model of nfet_01v8 varies the gate-oxide thickness between devices with a sigma of toxe_slope / sqrt(W L), where toxe_slope = 3.443e-3 and W and L are in um. The continuous models that signoff simulates leave that line out, so mismatch there moves only the threshold voltage, and no deck sees the capacitors' own mismatch. The model_dnl bench therefore draws it. This term comes from the kit's coefficient and is not simulated.
+
+For each drawn unit of C1a, C1b and C2 in cells/boucla_capdac.spice (an nfet_01v8 with its gate on ga, gb or g2, read with its W, L and mult from the netlist), one relative capacitance error is drawn, normal with that unit's sigma. For the 5.4 x 6 unit this is 0.060 %. Each capacitor takes the mean of its units' errors, weighted by gate area, and its C0 from the cap_ratio deck is multiplied by one plus that mean. With four units each, C1a and C1b carry 0.030 % and C2 0.021 %. The capacitance is taken to follow 1/toxe one for one, which slightly overstates it in inversion.
+
+The draws come from a numpy generator seeded with the mismatch sample's seed, which signoff gives in SIGNOFF_SEED, so each sample draws the same errors at every corner and on every rerun. A run without a mismatch sample (SIGNOFF_SEED empty, as in the dnl_typical row) draws nothing. A missing or garbled seed, or a netlist in which a unit cannot be read, stops the bench.
+
+model_dnl writes params.json with the oxide term applied, which is what its DNL and INL come from, and params_decks.json as the decks measured it. Besides the figures below, it prints:
+
+| Figure | Meaning |
+|---|---|
+| dnl_no_oxide_lsb | dnl_max_lsb of the same run without the oxide term |
+| c1a_c1b_pct, c1_c2_pct | C1a/C1b - 1 and C1/C2 - 1 in percent, as the decks measured them |
+| oxide_c1a_c1b_pct, oxide_c1_c2_pct | the same ratios from the oxide draws alone, printed only when there is a sample |
+| total_c1a_c1b_pct, total_c1_c2_pct | the ratios that the model converts with, both parts together |
+| oxide_units | number of units drawn, 0 without a sample |
 
 ## Use
 
