@@ -62,7 +62,7 @@ xsmp_2p vin smp_p g2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16
 
 * Feedback, fb
 * In series with C2 inside the amplifier's loop, so it is made wider: W=8 gives
-* 2.8 kOhm worst, which with C2 in series with C1 and SUM puts its pole near 55 MHz
+* 2.8 kOhm worst, which with C2 in series with C1 and SUM puts its pole near 45 MHz
 * in A, far above the loop's unity-gain frequency of 2.3 to 3.8 MHz there.
 xfb_n g2 fb_n out vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfb_p g2 fb_p out avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
