@@ -5,9 +5,24 @@ SIGNOFF ?= signoff
 CONFIG := signoff/boucla.toml
 DEMO_INPUTS ?= 1.5,1.8052,2.1
 
-.PHONY: all rtl gmid test check-rtl ctrl-bench signoff check demo crossings results plots datasheet-tables clean
+.PHONY: all rtl gmid python-packages test check-rtl ctrl-bench signoff check demo crossings results plots datasheet-tables clean
 
 all: rtl
+
+# Python packages that the tests, the layout script and the post scripts import.
+# Any that is missing is installed with pip, with the flags that .ci/run uses.
+PYTHON_PACKAGES := pytest numpy gdstk
+PIP_FLAGS := --quiet --no-cache-dir --root-user-action=ignore
+
+python-packages:
+	@missing=""; \
+	for package in $(PYTHON_PACKAGES); do \
+	  $(PYTHON) -c "import $$package" 2>/dev/null || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  $(PYTHON) -m pip install $(PIP_FLAGS) $$missing; \
+	fi
 
 rtl: build/boucla_ctrl_cosim.vvp
 
@@ -19,13 +34,13 @@ build/boucla_ctrl_cosim.vvp: rtl/boucla_ctrl_cosim.sv rtl/boucla_ctrl.sv
 .PHONY: layout
 layout: build/gds/boucla_capdac.gds
 
-build/gds/boucla_capdac.gds: layout/boucla_capdac.py
+build/gds/boucla_capdac.gds: layout/boucla_capdac.py | python-packages
 	$(PYTHON) layout/boucla_capdac.py --gds $@ --png doc/boucla_capdac_layout.png
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-test:
+test: python-packages
 	$(PYTHON) -m pytest tests
 
 check-rtl: build/tb_boucla_ctrl.vvp
@@ -54,7 +69,7 @@ check: test check-rtl signoff
 
 # The simulator's lines go to build/demo.log, so that only the table is printed.
 # --samples 0 leaves out the mismatch conversions that convert also carries.
-demo: rtl layout
+demo: python-packages rtl layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at vin=$(DEMO_INPUTS) --samples 0 --out build/signoff/demo > build/demo.log 2>&1 \
 		|| { tail -n 3 build/demo.log; exit 1; }

@@ -56,6 +56,10 @@ eservo servo 0 vol='v(vsum) + 0.5*tanh(200*(v(out) - v(level)))'
 rservo servo sum 1g
 cservo sum 0 1
 
+* ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
+* and sd1 would draw about 8 pA, as much as their real leakage at ff.
+.options gmin=1e-15
+
 .control
 set num_threads=1
 compose levels values 1.4 1.5 1.6 1.8 2.0 2.1 2.2

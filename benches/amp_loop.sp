@@ -70,6 +70,10 @@ vlevel level 0 1.8
 eservo servo 0 vol='v(vsum) + 0.5*tanh(200*(v(out) - v(level)))'
 lservo servo inn 1e12
 
+* ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
+* and sd1 would draw about 8 pA, as much as their real leakage at ff.
+.options gmin=1e-15
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,8 +1,10 @@
 Boucla comparator trip points against VRM +/- 100 mV, ladder included
 .param vdd=3.3 vddd=1.8
-* Halvings of the +/- 100 mV search window. The error model's bench sets 8,
-* which reads each trip point to 0.4 mV.
-.param halvings=12
+* Halvings of the +/- 100 mV search window
+* Ten leave each trip point within 0.1 mV. Finer halvings only follow the
+* simulator, because a largest step of 0.5 ns in place of 0.1 ns moved trip
+* points by 0.05 mV.
+.param halvings=10
 .csparam halvings={halvings}
 
 * supplies
@@ -58,7 +60,7 @@ let high_bad = 0
 let low_bad = 0
 
 * Runs 0 and 1 put each input at the bottom and then the top of its window, and must give
-* 0 and 1. The next runs halve the windows, 12 of them down to 0.05 mV.
+* 0 and 1. The next runs halve the windows, 10 of them down to 0.2 mV.
 let run = 0
 while run lt halvings + 2
   if run eq 0
@@ -75,7 +77,7 @@ while run lt halvings + 2
   end
   alter vhigh_step dc = $&high_step
   alter vlow_step dc = $&low_step
-  tran 0.1n 100n
+  tran 0.1n 100n 0 0.5n
 
   * The decision must be clean from just before the strobe's falling edge, where the
   * controller takes it, until 40 ns later.

@@ -47,6 +47,9 @@ xctrl dvdd 0 clk rst_n start comp_hi comp_lo comp_ov smp fb s1o s1s s1v rst pre 
 * time. On the extracted array at tt it gave the same codes at the six convert_all
 * inputs in 61 s of CPU a conversion against 100 s.
 .options reltol=1e-3
+* ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
+* and sd1 would draw about 8 pA, as much as their real leakage at ff.
+.options gmin=1e-15
 .csparam t_stop={t_begin + 4*t_conversion + 150n}
 
 * Run once, then write the capacitor voltages and phase edges for the post script.

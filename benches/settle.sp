@@ -5,6 +5,9 @@ Residue settling in the amplify phase, largest steps
 * At the project's reltol of 1e-4, OUT wanders by a few tenths of a mV over the 10 us
 * hold, as much as the drift being measured. 1e-5 gives the same waveform as 1e-6.
 .options reltol=1e-5
+* ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
+* and sd1 would draw about 8 pA, as much as their real leakage at ff.
+.options gmin=1e-15
 
 * Phase times
 * S to 1.00 us, rst opens at 1.00, smp at 1.05, F from 1.10 to 1.60 us,
@@ -76,8 +79,9 @@ xloadovtop ovtop 0 0 dvdd dvdd ovtop_load sky130_fd_sc_hd__buf_1
 
 * OUT before the DAC switches, at the end of the phase, halfway and settled
 * The controller opens s1s 0.95 us after the DAC closes, so the end of the
-* phase is read 50 ns early. Leakage makes OUT drift over the 10 us hold, so
-* it is read 5 us before the end too and the post script takes the drift out.
+* phase is read 50 ns early. The junctions on SUM and sd1 leak about 18 pA at
+* ff and 70 C, which makes OUT drift over the 10 us hold, so it is read 5 us
+* before the end too and the post script takes the drift out.
 * The differences are taken here because .meas prints only seven digits.
 .meas tran start_d2 find v(xd2.xadc.out) at={t_a}
 .meas tran end_d2 find v(xd2.xadc.out) at={t_end}

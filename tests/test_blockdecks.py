@@ -3,7 +3,6 @@ import pytest
 
 from model import load_params, run
 from tools import blockdecks
-from tools.agree import vin_from
 from tools.measures import MeasureError
 
 IDEAL = {
@@ -37,6 +36,18 @@ def test_compose_puts_the_header_first_and_its_parameters_last(tmp_path):
     assert text.count(".end\n") == 1
 
 
+def test_a_list_condition_leaves_the_header_and_every_other_parameter_stays(tmp_path):
+    deck = tmp_path / "probe.sp"
+    deck.write_text("Probe deck\nv1 a 0 {vdd}\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3\n.param vddd=1.8\n.param inputs=1.4123 1.5377 1.6931\n"
+                      ".param e=3 f=4\n.param g='1 + 2'\n.param h = 0.4\n")
+    lines = blockdecks.compose(deck, header, "/run/cells.spice").split("\n")
+    assert not [line for line in lines if "inputs" in line]
+    for kept in (".param vdd=3.3", ".param e=3 f=4", ".param g='1 + 2'", ".param h = 0.4"):
+        assert lines.count(kept) == 2
+
+
 # Capacitances
 
 def test_sum_capacitance_is_the_charge_per_volt_less_the_array():
@@ -65,28 +76,55 @@ def test_unit_scale_at_one_point_four_volts():
 
 # Comparator trip points
 
-def search_log(runs, high="-2.5", low="3.25"):
-    lines = [f"run {run}: high input 0 V from its tap gives 1, low input 0 V gives 0" for run in runs]
-    return "\n".join(lines + [f"offset_hi_mv = {high}", f"offset_lo_mv = {low}"])
+# A search of the trips deck: (OUT in mV from the tap, decision) for each strobe
+HIGH_RUNS = [(0.0, 0), (48.4, 1), (21.9, 1), (7.3, 1), (-0.8, 0), (3.6, 0), (6.1, 1), (4.7, 1), (4.0, 0)]
+LOW_RUNS = [(0.0, 0), (48.9, 1), (22.1, 1), (7.3, 1), (-0.8, 0), (3.7, 0), (6.1, 1), (4.8, 1), (4.0, 1)]
 
 
-def test_trip_points_add_the_offsets_to_the_taps():
-    trips = blockdecks.trip_points(search_log(range(10)))
-    assert trips["trip_hi"] == pytest.approx(1.8975)
-    assert trips["trip_lo"] == pytest.approx(1.70325)
+def search_log(high=HIGH_RUNS, low=LOW_RUNS, numbers=None):
+    numbers = range(len(high)) if numbers is None else numbers
+    lines = [f"run {number}: comp_hi at {high_mv} mV gives {high_said}, comp_lo at {low_mv} mV gives {low_said}"
+             for number, (high_mv, high_said), (low_mv, low_said) in zip(numbers, high, low)]
+    return "\n".join(["Circuit: trips", *lines, "ngspice-45 done"])
 
 
-@pytest.mark.parametrize("runs", [range(9), range(14), [0, 1, 2, 3, 4, 5, 6, 7, 9, 10]])
-def test_trip_points_need_the_whole_search(runs):
+def test_trip_points_lie_between_the_last_0_and_the_first_1():
+    trips = blockdecks.trip_points(search_log())
+    # 4.0 mV gave 0 and 4.7 mV gave 1 at the high tap, 3.7 and 4.0 mV at the low one
+    assert trips["trip_hi"] == pytest.approx(1.9 + 4.35e-3)
+    assert trips["trip_lo"] == pytest.approx(1.7 + 3.85e-3)
+
+
+def test_trip_points_do_not_depend_on_the_order_of_the_runs():
+    high = [(0.0, 0), (48.4, 1), (4.7, 1), (7.3, 1), (-0.8, 0), (4.0, 0), (6.1, 1), (21.9, 1), (3.6, 0)]
+    trips = blockdecks.trip_points(search_log(high=high))
+    assert trips["trip_hi"] == pytest.approx(1.9 + 4.35e-3)
+
+
+@pytest.mark.parametrize("numbers", [range(8), range(10), [0, 1, 2, 3, 4, 5, 6, 8, 9]])
+def test_trip_points_need_every_strobe_of_the_search(numbers):
+    high = (HIGH_RUNS + [(4.2, 1)])[:len(numbers)]
+    low = (LOW_RUNS + [(3.9, 0)])[:len(numbers)]
     with pytest.raises(MeasureError):
-        blockdecks.trip_points(search_log(runs))
+        blockdecks.trip_points(search_log(high, low, numbers))
 
 
-def test_trip_points_refuse_a_missing_or_garbled_offset():
+@pytest.mark.parametrize("changes", [
+    {8: (4.0, -1)},                # a decision that was not clean
+    {8: (5.0, 0)},                 # 5.0 mV gave 0 above 4.7 mV that gave 1
+    {3: (9.8, 1), 6: (9.6, 1), 7: (9.4, 1)},   # 5.4 mV left between the last 0 and the first 1
+    {index: (1.0 * index, 0) for index in range(9)},   # never 1
+    {8: ("nan", 0)},
+])
+def test_trip_points_refuse_a_search_that_did_not_close(changes):
+    high = [changes.get(index, run) for index, run in enumerate(HIGH_RUNS)]
     with pytest.raises(MeasureError):
-        blockdecks.trip_points("\n".join(search_log(range(10)).split("\n")[:-1]))
+        blockdecks.trip_points(search_log(high=high))
+
+
+def test_trip_points_refuse_a_log_without_the_search():
     with pytest.raises(MeasureError):
-        blockdecks.trip_points(search_log(range(10), high="nan"))
+        blockdecks.trip_points("Circuit: trips\nError: no such vector\n")
 
 
 # Settling and drift
@@ -135,18 +173,6 @@ def test_fit_offsets_refuses_a_step_that_leaves_mid_range():
     step = {"vin_v": 1.8, "out_f_v": 1.83, "out_h1_v": 1.8, "out_h2_v": 1.8}
     with pytest.raises(MeasureError):
         blockdecks.fit_offsets({**IDEAL, "trip_hi": 1.82}, step)
-
-
-# Agreement bench input
-
-def test_vin_comes_from_signoff():
-    assert vin_from({"SIGNOFF_VIN": "1.8052"}) == pytest.approx(1.8052)
-
-
-@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_VIN": "1.8x"}])
-def test_vin_missing_or_garbled_is_refused(environment):
-    with pytest.raises(MeasureError):
-        vin_from(environment)
 
 
 # Input-referred offset of the model

@@ -16,7 +16,8 @@ def make_run(tmp_path):
     places = {
         "plots_values.csv": ["values.csv"],
         "plots_dnl.csv": ["model_dnl/ss_sample_2/linearity.csv"],
-        "plots_agree.log": ["agree/tt_vin_1.8052/command.log"],
+        "plots_agree.log": ["agree/tt_inputs_1.4123_1.8052/command.log"],
+        "plots_agree_ss.log": ["agree/ss_inputs_1.4123_1.8052/command.log"],
         "plots_loop.txt": [f"amp_loop/ff/loop_{phase}_1p8.txt" for phase in "fah"],
         "plots_settle.txt": ["settle/ss/settle_out.txt"],
         "plots_settle_run.log": ["settle/ss/run.log"],
@@ -36,12 +37,15 @@ def figure(row, where, value):
 
 def test_where_is_split_into_corner_inputs_and_sample():
     figures = plot_data.read_values(CASES / "plots_values.csv")
-    assert len(figures) == 22
+    assert len(figures) == 21
     convert = figures[8]
     assert (convert.row, convert.corner, convert.at, convert.sample) == ("convert_tt", "tt", {"vin": "1.8052"}, None)
     assert convert.folder == "tt_vin_1.8052"
     sample = next(item for item in figures if item.where == "ff vin=1.8052 sample 1")
     assert (sample.corner, sample.at, sample.sample, sample.folder) == ("ff", {"vin": "1.8052"}, 1, "ff_vin_1.8052_sample_1")
+    listed = next(item for item in figures if item.row == "agree")
+    assert (listed.corner, listed.at, listed.sample) == ("tt", {"inputs": "1.4123 1.8052"}, None)
+    assert listed.folder == "tt_inputs_1.4123_1.8052"
     statistic = next(item for item in figures if item.row == "comp_offset_hi")
     assert statistic.corner is None and statistic.value == 5.69
 
@@ -87,29 +91,34 @@ def test_worst_of_an_absent_row_fails():
 
 # code error against input
 
-def test_code_errors_by_corner_in_input_order():
-    errors = plot_data.code_errors(plot_data.read_values(CASES / "plots_values.csv"))
-    assert list(errors) == ["tt", "ss", "ff"]
+def test_code_errors_by_corner_in_input_order(tmp_path):
+    run = make_run(tmp_path)
+    errors = plot_data.code_errors(run, plot_data.read_values(run / "spec" / "values.csv"))
+    assert list(errors) == ["tt", "ss"]
     inputs, values = errors["tt"]
-    assert inputs.tolist() == [1.4036, 1.8052, 2.1952]
-    assert values.tolist() == [0.0, -5.0, 1.0]
+    # convert_tt at three inputs, agree's conversions at 1.4123 V and again at 1.8052 V
+    assert inputs.tolist() == [1.4036, 1.4123, 1.8052, 2.1952]
+    assert values.tolist() == [0.0, 0.0, -5.0, 1.0]
     assert errors["ss"][0].tolist() == [1.4123, 1.8052]
-    assert errors["ff"][1].tolist() == [-5.0]
+    assert errors["ss"][1].tolist() == [-1.0, -4.0]
 
 
-def test_two_errors_for_one_conversion_fail():
-    figures = [plot_data.Figure("convert_tt", "tt vin=1.8", -5.0, "LSB", "schematic", "tt", {"vin": "1.8"}, None),
-               plot_data.Figure("convert_all", "tt vin=1.8", -4.0, "LSB", "schematic", "tt", {"vin": "1.8"}, None)]
+def test_convert_and_agree_disagreeing_on_one_input_fail(tmp_path):
+    run = make_run(tmp_path)
+    log = run / "spec" / "agree" / "tt_inputs_1.4123_1.8052" / "command.log"
+    log.write_text(log.read_text().replace("code_transistor_2 = 513", "code_transistor_2 = 514"))
     with pytest.raises(PlotDataError):
-        plot_data.code_errors(figures)
+        plot_data.code_errors(run, plot_data.read_values(run / "spec" / "values.csv"))
 
 
 def test_model_codes_come_from_the_agree_runs(tmp_path):
     run = make_run(tmp_path)
     model = plot_data.model_code_errors(run, plot_data.read_values(run / "spec" / "values.csv"))
-    assert list(model) == ["tt"]
+    assert list(model) == ["tt", "ss"]
     # 514 against the ideal 518 at 1.8052 V
-    assert model["tt"][1].tolist() == [-4.0]
+    assert model["tt"][0].tolist() == [1.4123, 1.8052]
+    assert model["tt"][1].tolist() == [0.0, -4.0]
+    assert model["ss"][1].tolist() == [-1.0, -4.0]
 
 
 def test_no_agree_rows_give_no_model_series(tmp_path):
@@ -117,10 +126,12 @@ def test_no_agree_rows_give_no_model_series(tmp_path):
     assert plot_data.model_code_errors(tmp_path, figures) == {}
 
 
-@pytest.mark.parametrize("log", [None, "code_diff_lsb = 1\n", "code_model = failed\n"])
-def test_an_agree_run_without_its_model_code_fails(tmp_path, log):
+@pytest.mark.parametrize("log", [None, "code_diff_lsb = 1\n", "vin_1_v = 1.4123\ncode_transistor_1 = 15\n",
+                                 "vin_1_v = 1.4123\ncode_transistor_1 = 15\ncode_model_1 = failed\n",
+                                 "vin_2_v = 1.8052\ncode_transistor_2 = 513\ncode_model_2 = 514\n"])
+def test_an_agree_run_without_its_codes_fails(tmp_path, log):
     run = make_run(tmp_path)
-    path = run / "spec" / "agree" / "tt_vin_1.8052" / "command.log"
+    path = run / "spec" / "agree" / "tt_inputs_1.4123_1.8052" / "command.log"
     if log is None:
         path.unlink()
     else:

@@ -47,8 +47,11 @@ def test_rows_on_a_drawn_cell_are_marked_extracted(tmp_path, monkeypatch):
     (tmp_path / "config.toml").write_text(
         '[[cell]]\nname = "boucla_capdac"\nlayout = "x.gds"\n'
         '[[bench]]\nname = "with"\ndeck = "with.sp"\n[[bench]]\nname = "without"\ndeck = "without.sp"\n'
-        '[[spec]]\nname = "a"\nfigure = "with.x"\n[[spec]]\nname = "b"\nfigure = "without.y"\n')
-    assert results_table.drawn_rows(["config.toml"]) == {"a"}
+        '[[bench]]\nname = "agree"\ncell = ["boucla_amp", "boucla_capdac"]\ncommand = "python3 -m tools.agree"\n'
+        '[[bench]]\nname = "other"\ncell = "boucla_amp"\ncommand = "python3 -m tools.other"\n'
+        '[[spec]]\nname = "a"\nfigure = "with.x"\n[[spec]]\nname = "b"\nfigure = "without.y"\n'
+        '[[spec]]\nname = "c"\nfigure = "agree.error_lsb"\n[[spec]]\nname = "d"\nfigure = "other.z"\n')
+    assert results_table.drawn_rows(["config.toml"]) == {"a", "c"}
     figures = {"a": {"tt": [1.0]}, "b": {"tt": [2.0]}}
     kinds = {"a": "schematic", "b": "schematic"}
     text = results_table.table(figures, kinds, {"a": ("A", "reported", ""), "b": ("B", "reported", "")}, {"a"})
@@ -78,6 +81,7 @@ def test_datasheet_table_has_margins_model_rows_and_rows_not_run(tmp_path, monke
         '[[spec]]\nname = "gain"\nfigure = "amp_dc.gain_db"\nmin = 72\nunit = "dB"\nabout = "Gain"\n'
         '[[spec]]\nname = "dnl"\nfigure = "model_dnl.dnl_max_lsb"\nmax = 0.5\nunit = "LSB"\nabout = "DNL"\n'
         '[[spec]]\nname = "agree"\nfigure = "agree.code_diff_lsb"\nmin = -1\nmax = 1\nunit = "LSB"\nabout = "Agree"\n'
+        '[[spec]]\nname = "convert_all"\nfigure = "agree.error_lsb"\nmin = -12\nmax = 12\nunit = "LSB"\n'
         '[[spec]]\nname = "slack"\nfigure = "ctrl_flow.setup_slack_ns"\nmin = 0\nunit = "ns"\nabout = "Slack"\n')
     (tmp_path / "amp_dc.sp").write_text("title\nxamp a b boucla_amp\n")
     configs = ["config.toml"]

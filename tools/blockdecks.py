@@ -10,12 +10,13 @@ import numpy as np
 
 from model import load_params
 from model import run as run_model
-from tools import cap_ratio, codes, cvfit
+from tools import cap_ratio, capstress, codes, cvfit
 from tools.measures import MeasureError, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 PARAM = re.compile(r"^\s*\.param\s", re.IGNORECASE)
+LIST_PARAM = re.compile(r"^\s*\.param\s+\w+\s*=\s*[^\s'{=]+(?:\s+[^\s=]+)+\s*$", re.IGNORECASE)
 
 # The SPICE settings that signoff gives its own runs
 SPICEINIT = """set num_threads=1
@@ -25,9 +26,16 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# Comparator search: 8 halvings of +/- 100 mV leave each trip point within 0.4 mV
-TRIP_HALVINGS = 8
+# Comparator search: the trips deck's strobes, and the widest bracket of a trip
+# point that the search may leave. Its last steps are under 1 mV, so a wider
+# bracket means that it never came near the trip point. With OUT settled the
+# bracket is 0.4 to 0.8 mV, and an amplifier that settles ten times too slowly
+# leaves 2.4 mV.
+TRIP_RUNS = 9
+TRIP_BRACKET_V = 5e-3
+# The trips deck prints OUT in mV from these nominal taps
 TAP_HIGH, TAP_LOW = 1.9, 1.7
+TRIP_RUN = re.compile(r"^run (\d+): comp_hi at (\S+) mV gives (\S+), comp_lo at (\S+) mV gives (\S+)$", re.MULTILINE)
 
 # cap_ratio and sum_cap hold the gates at 1.8 V and SUM at 0.4 V
 CAP_BIAS_V = 1.4
@@ -42,6 +50,16 @@ STEP_NAMES = ["vin_v", "out_f_v", "out_h1_v", "out_h2_v", "vrh_v", "vrl_v", "vsu
 
 class DeckError(RuntimeError):
     pass
+
+
+def spice_header(text):
+    """signoff's header without the .param lines of a condition that is a list, such as inputs.
+
+    Such a list is meant for the command (SIGNOFF_INPUTS), and ngspice refuses
+    it as a parameter.
+    """
+    lines = text.split("\n")
+    return "\n".join(line for line in lines if not (PARAM.match(line) and LIST_PARAM.match(line)))
 
 
 def compose(deck, header, netlist, params=None):
@@ -61,7 +79,7 @@ def compose(deck, header, netlist, params=None):
         body.append(line)
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
-    header_text = Path(header).read_text()
+    header_text = spice_header(Path(header).read_text())
     again = [line for line in header_text.split("\n") if PARAM.match(line)]
     extra = [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join([lines[0], header_text, f".include {netlist}", *body, *again, *extra, ".end", ""])
@@ -119,7 +137,7 @@ class Runner:
         return {"gain_out_v": list(GAIN_LEVELS.values()), "gain_db": [values[f"gain_{tag}_db"] for tag in GAIN_LEVELS]}
 
     def trips(self):
-        return trip_points(self.deck("trips", "benches/comp_offset.sp", {"halvings": TRIP_HALVINGS}))
+        return trip_points(self.deck("trips", "benches/model/trips.sp"))
 
     def step(self):
         return read_values(self.deck("step", "benches/model/step.sp"), [name.lower() for name in STEP_NAMES])
@@ -146,12 +164,37 @@ def sum_capacitance(values, caps):
 
 
 def trip_points(log):
-    """Both comparators' trip points at OUT from comp_offset's log, which must show the whole search."""
-    runs = re.findall(r"^run (\d+):", log, re.MULTILINE)
-    if [int(run) for run in runs] != list(range(TRIP_HALVINGS + 2)):
-        raise MeasureError(f"the comparator search made runs {runs}, not 0 to {TRIP_HALVINGS + 1}")
-    values = read_values(log, ["offset_hi_mv", "offset_lo_mv"])
-    return {"trip_hi": TAP_HIGH + values["offset_hi_mv"] * 1e-3, "trip_lo": TAP_LOW + values["offset_lo_mv"] * 1e-3}
+    """Both comparators' trip points at OUT from the trips deck's log, which must show every strobe of the search.
+
+    Each trip point lies between the highest level that gave 0 and the lowest
+    that gave 1, and every level that gave 0 must lie below every level that
+    gave 1.
+    """
+    runs = TRIP_RUN.findall(log)
+    if [int(run[0]) for run in runs] != list(range(TRIP_RUNS)):
+        raise MeasureError(f"the comparator search made runs {[run[0] for run in runs]}, not 0 to {TRIP_RUNS - 1}")
+    trips = {}
+    for name, tap, level_at, decision_at in (("trip_hi", TAP_HIGH, 1, 2), ("trip_lo", TAP_LOW, 3, 4)):
+        levels = {"0": [], "1": []}
+        for run in runs:
+            if run[decision_at] not in levels:
+                raise MeasureError(f"{name}: run {run[0]} gave {run[decision_at]}, not a clean 0 or 1")
+            try:
+                level = tap + float(run[level_at]) * 1e-3
+            except ValueError:
+                raise MeasureError(f"{name}: run {run[0]} read OUT as {run[level_at]}") from None
+            if not math.isfinite(level):
+                raise MeasureError(f"{name}: run {run[0]} read OUT as {run[level_at]}")
+            levels[run[decision_at]].append(level)
+        if not levels["0"] or not levels["1"]:
+            raise MeasureError(f"{name}: every strobe gave the same decision, so the trip point is outside the search")
+        below, above = max(levels["0"]), min(levels["1"])
+        if not below < above:
+            raise MeasureError(f"{name}: OUT at {below:.6f} V gave 0 but {above:.6f} V gave 1")
+        if above - below > TRIP_BRACKET_V:
+            raise MeasureError(f"{name}: the search left {(above - below) * 1e3:.3g} mV between 0 and 1")
+        trips[name] = (below + above) / 2
+    return trips
 
 
 def settling(step):
@@ -174,9 +217,13 @@ def settling(step):
 
 
 
-def conversion(folder, header, netlist, vin):
-    """The code of vin converted by the column and its controller, as the convert bench runs it, and the CPU seconds."""
-    folder = Path(folder, "convert")
+def conversion(folder, header, netlist, vin, name="convert"):
+    """One conversion of vin by the column and its controller, as the convert bench runs it, in folder/name.
+
+    Returns the code, the largest capacitor voltage at a phase end and at its
+    transient peak, and the CPU seconds.
+    """
+    folder = Path(folder, name)
     folder.mkdir(parents=True, exist_ok=True)
     program = ROOT / "build" / "boucla_ctrl_cosim.vvp"
     if not program.is_file():
@@ -189,11 +236,10 @@ def conversion(folder, header, netlist, vin):
     text = compose(ROOT / "benches/convert.sp", header, netlist, {"vin": vin})
     text = text.replace(f".include {ROOT / 'benches/ctrl_cosim.inc'}", ".include ctrl_cosim.inc")
 
-    log, seconds = run("convert", text, folder.parent)
+    log, seconds = run(name, text, folder.parent)
     values = read_values(log, [f"bit{bit}" for bit in range(codes.BITS)] + ["valid_level", "vddd_v"])
-    if codes.code_from_levels([values["valid_level"]] + [0.0] * (codes.BITS - 1), values["vddd_v"]) != 1:
-        raise MeasureError("valid is low where the code is read, so the conversion never finished")
-    return codes.code_from_levels([values[f"bit{bit}"] for bit in range(codes.BITS)], values["vddd_v"]), seconds
+    code, end_max, peak = codes.read_conversion(values, capstress.read_table(folder / "caps.dat"))
+    return code, end_max, peak, seconds
 
 
 def unit_scale(a1, a2):

@@ -48,15 +48,23 @@ def power_watts(supplies):
     return sum(-volts * current for volts, current in supplies)
 
 
+def read_conversion(values, table):
+    """Code of one conversion, read while valid is high, and its largest capacitor voltage at a phase end and at
+    its transient peak, from the convert deck's bits and levels and its capacitor waveforms."""
+    vddd = values["vddd_v"]
+    if code_from_levels([values["valid_level"]] + [0.0] * (BITS - 1), vddd) != 1:
+        raise MeasureError("valid is low where the code is read, so the conversion never finished")
+    code = code_from_levels([values[f"bit{bit}"] for bit in range(BITS)], vddd)
+    end_max, peak, _ = capstress.stress(table, vddd)
+    return code, end_max, peak
+
+
 def main(argv):
     names = [f"bit{bit}" for bit in range(BITS)]
     names += ["valid_level", "vin_v", "vdd_v", "vddd_v", "vrh_v", "vrl_v", "vsum_v", "i_avdd", "i_vrh", "i_vrl", "i_vsum"]
     log = run_log(argv)
     values = read_values(log.read_text(), names)
-    end_max, peak, _ = capstress.stress(capstress.read_table(log.parent / "caps.dat"), values["vddd_v"])
-    if code_from_levels([values["valid_level"]] + [0.0] * (BITS - 1), values["vddd_v"]) != 1:
-        raise MeasureError("valid is low where the code is read, so the conversion never finished")
-    code = code_from_levels([values[f"bit{bit}"] for bit in range(BITS)], values["vddd_v"])
+    code, end_max, peak = read_conversion(values, capstress.read_table(log.parent / "caps.dat"))
     power = power_watts([(values["vdd_v"], values["i_avdd"]), (values["vrh_v"], values["i_vrh"]),
                          (values["vrl_v"], values["i_vrl"]), (values["vsum_v"], values["i_vsum"])])
     print(f"code = {code}")

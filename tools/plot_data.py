@@ -12,11 +12,13 @@ from tools.codes import ideal_code
 from tools.measures import MeasureError, read_values as read_printed
 
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"(?P<corner>\w+)(?P<at>(?: \w+=[^\s,]+)*)(?: sample (?P<sample>\d+))?")
+# A condition's value may be a list separated by spaces (inputs=1.4123 1.8052).
+WHERE = re.compile(r"(?P<corner>\w+)(?P<at>(?: \w+=[^\s,=]+(?: (?!sample )[^\s,=]+)*)*)(?: sample (?P<sample>\d+))?")
+CONDITION = re.compile(r"(\w+)=([^\s,=]+(?: (?!sample )[^\s,=]+)*)")
 
-CODE_ROWS = ("convert_tt", "convert_all")
+CODE_ROW = "convert_tt"
 AGREE_ROW = "agree"
-AGREE_FIGURE = "code_model"
+AGREE_INPUT = re.compile(r"^vin_(\d+)_v\s*=", re.MULTILINE)
 DNL_ROW = "dnl"
 DNL_FILE = "linearity.csv"
 DNL_COLUMNS = ["code", "dnl_split_lsb", "inl_split_lsb", "dnl_nonsplit_lsb", "inl_nonsplit_lsb"]
@@ -80,7 +82,7 @@ def read_values(path):
         corner, at, sample = None, {}, None
         if parsed:
             corner = parsed["corner"]
-            at = dict(item.split("=") for item in parsed["at"].split())
+            at = dict(CONDITION.findall(parsed["at"]))
             sample = int(parsed["sample"]) if parsed["sample"] else None
         figures.append(Figure(line["row"], where, value, line["unit"], line["netlist"], corner, at, sample))
     return figures
@@ -116,39 +118,54 @@ def by_corner(points):
     return result
 
 
-def code_errors(figures, rows=CODE_ROWS):
-    """Transistor code less ideal code, {corner: (inputs, errors)}, mismatch samples left out.
+def agree_codes(run, figures):
+    """{(corner, vin): (transistor code, model code)} from the log of every agree run; empty when agree was not run."""
+    points = {}
+    for figure in of_row(figures, AGREE_ROW):
+        log = Path(run, "spec", "agree", figure.folder, "command.log")
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise PlotDataError(f"{log}: {error.strerror}") from None
+        indices = sorted(int(index) for index in AGREE_INPUT.findall(text))
+        if not indices or indices != list(range(1, len(indices) + 1)):
+            raise PlotDataError(f"{log}: the inputs are numbered {indices}, not from 1 on")
+        names = [f"{stem}_{index}" for index in indices for stem in ("vin", "code_transistor", "code_model")]
+        names = [name + "_v" if name.startswith("vin") else name for name in names]
+        try:
+            values = read_printed(text, names)
+        except MeasureError as error:
+            raise PlotDataError(f"{log}: {error}") from None
+        for index in indices:
+            points[figure.corner, values[f"vin_{index}_v"]] = (values[f"code_transistor_{index}"],
+                                                               values[f"code_model_{index}"])
+    return points
 
-    convert_tt and convert_all share their typical inputs, so a point that both rows
-    carry is kept once. The two must agree, because they come from one conversion.
+
+def code_errors(run, figures):
+    """Transistor code less ideal code, {corner: (inputs, errors)}, from convert_tt and agree's conversions.
+
+    Mismatch samples are left out. A typical input that both carry is kept
+    once, and the two must agree, because they run the same deck.
     """
     points = {}
-    for row in rows:
-        for figure in of_row(figures, row):
-            if figure.sample is not None:
-                continue
-            key = (figure.corner, input_volts(figure))
-            if key in points and points[key] != figure.value:
-                raise PlotDataError(f"two code errors, {points[key]:g} and {figure.value:g}, at {figure.where!r}")
-            points[key] = figure.value
+    for figure in of_row(figures, CODE_ROW):
+        if figure.sample is None:
+            points[figure.corner, input_volts(figure)] = figure.value
+    for (corner, vin), (transistor, _) in agree_codes(run, figures).items():
+        error = transistor - ideal_code(vin)
+        if (corner, vin) in points and points[corner, vin] != error:
+            raise PlotDataError(f"convert and agree give code errors of {points[corner, vin]:g} and {error:g} "
+                                f"at {corner}, {vin} V")
+        points[corner, vin] = error
     if not points:
-        raise PlotDataError(f"the run has no figure of the rows {', '.join(rows)}")
+        raise PlotDataError(f"the run has no figure of row {CODE_ROW} and no agree run")
     return by_corner(points)
 
 
 def model_code_errors(run, figures):
     """Model code less ideal code from the agree runs, {corner: (inputs, errors)}; empty when agree was not run."""
-    points = {}
-    for figure in of_row(figures, AGREE_ROW):
-        log = Path(run, "spec", "agree", figure.folder, "command.log")
-        try:
-            code = read_printed(log.read_text(), [AGREE_FIGURE])[AGREE_FIGURE]
-        except OSError as error:
-            raise PlotDataError(f"{log}: {error.strerror}") from None
-        except MeasureError as error:
-            raise PlotDataError(f"{log}: {error}") from None
-        vin = input_volts(figure)
-        points[figure.corner, vin] = code - ideal_code(vin)
+    points = {key: model - ideal_code(key[1]) for key, (_, model) in agree_codes(run, figures).items()}
     return by_corner(points)
 
 

@@ -90,7 +90,7 @@ def plot_settle(run, figures, drawn, out):
 
 
 def plot_code_error(run, figures, drawn, out):
-    transistor = plot_data.code_errors(figures)
+    transistor = plot_data.code_errors(run, figures)
     model = plot_data.model_code_errors(run, figures)
     figure, axes = plt.subplots(figsize=SIZE)
 
@@ -106,7 +106,7 @@ def plot_code_error(run, figures, drawn, out):
     axes.set_ylabel("code less ideal code (LSB)", fontsize=8)
     axes.legend(fontsize=7, ncol=2)
 
-    first = plot_data.of_row(figures, plot_data.CODE_ROWS[0])[0]
+    first = plot_data.of_row(figures, plot_data.CODE_ROW)[0]
     kind = source(first, drawn)
     kind += ", with the model's codes" if model else ", no model codes in this run"
     finish(figure, [axes], "Code error against input", run, kind, out / "boucla_code_error.png")

@@ -13,7 +13,10 @@ CORNERS = ("tt", "ss", "ff")
 DRAWN_WHERE = "the bounding box of "
 ANY = "any"
 
-MODEL_BENCHES = ("model_dnl", "agree")
+# agree prints the model's code difference beside the figures of its own
+# transistor conversions, so only that one figure of it is the model's.
+MODEL_BENCHES = ("model_dnl",)
+MODEL_FIGURES = ("agree.code_diff_lsb",)
 
 
 class TableError(ValueError):
@@ -68,7 +71,7 @@ def model_rows(config_paths):
     found = set()
     for path in config_paths:
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
-            if spec["figure"].split(".")[0] in MODEL_BENCHES:
+            if spec["figure"].split(".")[0] in MODEL_BENCHES or spec["figure"] in MODEL_FIGURES:
                 found.add(spec["name"])
     return found
 
@@ -83,15 +86,21 @@ def instantiates(text, cell):
 
 
 def drawn_rows(config_paths):
-    """Rows whose bench deck, or a file it includes, instantiates a cell that the configurations give a layout."""
-    benches, rows, drawn = {}, {}, set()
+    """Rows whose bench deck, or a file it includes, instantiates a cell that the configurations give a layout,
+    and rows of a command bench that lists such a cell."""
+    benches, listed, rows, drawn = {}, {}, {}, set()
     for path in config_paths:
         config = tomllib.loads(Path(path).read_text())
         drawn |= {entry["name"] for entry in config.get("cell", []) if entry.get("layout")}
         benches.update({entry["name"]: entry.get("deck") for entry in config.get("bench", [])})
+        listed.update({entry["name"]: entry.get("cell", []) for entry in config.get("bench", [])})
         rows.update({spec["name"]: spec["figure"].split(".")[0] for spec in config.get("spec", [])})
     found = set()
     for name, bench in rows.items():
+        cells = listed.get(bench, [])
+        if drawn & set([cells] if isinstance(cells, str) else cells):
+            found.add(name)
+            continue
         deck = benches.get(bench)
         if not deck or not drawn:
             continue

@@ -67,11 +67,17 @@ xbbhi bhi_in 0 0 dvdd dvdd bhi sky130_fd_sc_hd__buf_2
 xbblo blo_in 0 0 dvdd dvdd blo sky130_fd_sc_hd__buf_2
 xbstrobe strobe_in 0 0 dvdd dvdd strobe sky130_fd_sc_hd__buf_2
 
-* OUT drifts by a few tenths of a mV over microseconds from leakage, which
-* the settle bench found needs reltol 1e-5 to be read above numerical wander.
+* OUT drifts by up to 0.13 mV over the last 4 us at ff, from the junction
+* leakage on SUM and sd1, which needs reltol 1e-5 to be read above numerical
+* wander.
 .options reltol=1e-5
+* ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
+* and sd1 would draw about 8 pA, as much as their real leakage at ff.
+.options gmin=1e-15
 .save v(xadc.out) v(vin) v(vrh) v(vrl) v(vsum)
-.tran 2n {t_settled + 20n}
+* A largest step of 10 ns in place of 2 ns reads every level within 3 uV and
+* the settling share within 3e-6, in four fifths of the time.
+.tran 2n {t_settled + 20n} 0 10n
 
 * Input as sampled, and OUT where each comparator decides, before its strobe kicks it
 .meas tran vin_v find v(vin) at={t_rst}

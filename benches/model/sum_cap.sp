@@ -44,6 +44,10 @@ xbias avdd 0 vbp vbpc vbnc vbn boucla_bias
 xamp avdd 0 vsum sum out vbp vbpc vbnc vbn boucla_amp
 xdac avdd dvdd 0 vin vrh vrl vsum sum out off fb off s1s off off off ahi off off blo boucla_capdac
 
+* ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
+* and sd1 would draw about 8 pA, as much as their real leakage at ff.
+.options gmin=1e-15
+
 .save v(charge) v(sum)
 .tran 10n 0.6u
 

@@ -74,6 +74,8 @@ The three attempts are recorded in doc/attempts/ and named as out_of_reach on th
 
 **A factor of 1.26 in the array's capacitances.** cap_ratio measures each capacitor's small-signal value at 1.4 V across it, which is C0 (1 + 1.4 a1 + 1.96 a2), not the C0 of the C-V polynomial. The ratios are the same either way, but c_sum's weight against the array and the kT/C terms are not, so model_dnl divides the measured values by that factor.
 
+**The comparator search on one OUT read up to 2.6 mV high when OUT was still moving.** The trips deck searches both trip points in one transient, with a charge pump on SUM that moves OUT between strobes. With 70 ns from one strobe to the next, OUT was still settling from the pump and from the last kick when the next strobe came, and trip_hi read 1.9070 V at tt where the same search with OUT settled reads 1.9044 V. Each cycle is now 150 ns, which leaves OUT moving by about 4 uV/ns at the strobe.
+
 ## Benches
 
 **Measure results cannot bound another measure's window.** The first convert deck averaged the supply currents from a measured reset time to a measured valid time, and ngspice refused the deck. The window is now fixed by the controller's schedule, from clock 0 (225 ns) to clock 385.
@@ -82,4 +84,10 @@ The three attempts are recorded in doc/attempts/ and named as out_of_reach on th
 
 **bias_start read 0 us at every corner.** The supply ramped over 10 us and the figure was clipped at zero, so the start-up circuit was never shown at work. The bench now ramps the supply in 1 us and adds a case that starts with the supply up and the core in its zero-current state (vbp and vbpc at AVDD, vbn and vbnc at VSS, set by .ic). The figure is the worse of the two cases and is not clipped. A core that never starts reads the window's length. With the start-up's sense device wired to vbp (tests/faults/bias_startup_sense_on_vbp.patch) the core stays off in both cases at tt, ss and ff.
 
-**settle read -0.41 LSB at ff, mostly from drift.** OUT keeps rising through the whole 10 us hold, by the same amount after a rising and a falling step, so the value at 10 us was not a final value. At the project's reltol of 1e-4 the simulator also let OUT wander by a few tenths of a mV over the hold, as much as the drift itself, so the deck now runs at reltol=1e-5, which gives the same waveform as 1e-6. The drift is 0.10 LSB every 5 us at tt and ss and 0.33 LSB at ff. The bench now also reads OUT 5 us before the end, carries that drift back in a straight line to the end of the 1 us phase and judges the error against the corrected value, which reads under 0.02 LSB at tt, ss and ff. Uncorrected, the error is -0.60 LSB at ff. The drift is printed as its own figure. It is as large at 0 C as at 27 C, so it is not junction leakage alone, and its source has not been traced.
+**settle read -0.41 LSB at ff, mostly from drift.** OUT keeps rising through the whole 10 us hold, by the same amount after a rising and a falling step, so the value at 10 us was not a final value. At the project's reltol of 1e-4 the simulator also let OUT wander by a few tenths of a mV over the hold, as much as the drift itself, so the deck now runs at reltol=1e-5, which gives the same waveform as 1e-6. The drift was 0.10 LSB every 5 us at tt and ss and 0.33 LSB at ff. The bench now also reads OUT 5 us before the end, carries that drift back in a straight line to the end of the 1 us phase and judges the error against the corrected value, which reads under 0.02 LSB at tt, ss and ff. The drift and the uncorrected error are printed as figures of their own.
+
+Most of that drift was ngspice's default gmin, not the circuit. gmin puts 1e-12 S across every junction, and the SUM island (SUM and sd1, joined by s1s in the amplify phase) has about twenty of them at 0.4 V, which draw about 8 pA whatever the temperature. That is why the drift was as large at 0 C as at 27 C. An operating point of the amplify phase with every device's currents printed (schematic blocks, extracted array, no mismatch) gives 8.2 pA into the island at tt with the default gmin and 0.24 pA with gmin = 1e-15. At ff it gives 26.5 pA and 18.5 pA, and the 18.5 pA is the reverse leakage of the capacitor units' source and drain junctions to the substrate, half on SUM and half on sd1. The switches on the island (xrst_sum, xs1s and xs1v) carry under 1e-20 A in their channels there, because each has VSUM on its source and 0 V on its gate, and no device shows gate or GIDL current. Every bench that holds the array now sets gmin = 1e-15. With it, settle reads at tt a drift of -0.002 LSB and an uncorrected error of +0.007 LSB (0.004 LSB corrected), and at ff a drift of 0.23 LSB and an uncorrected error of -0.41 LSB (0.008 LSB corrected), where the default gmin gave 0.33 and -0.60 LSB (schematic blocks, extracted array, no mismatch, run by hand with signoff's header).
+
+**agree's list of inputs reached ngspice as a parameter.** signoff writes every condition of a row into the header as `.param`, so the six inputs of agree's rows became `.param inputs=1.4123 1.5377 ...`, which ngspice refuses, and every block deck failed. tools/blockdecks.py now drops a header parameter whose value is a list, and agree reads the list from SIGNOFF_INPUTS.
+
+**Every point of ovr_offset's DC sweeps fell back to gmin stepping.** The amplifier that loads the bias generator sits open loop with both inputs on VSUM, and with it in the deck no point of the sweep converged from the point before (302 gmin steppings in 302 points, 16 s of CPU at tt). Without it the sweep needed 29, but the mismatch draws of every later device then changed, and so did each seed's threshold. The amplifier stays, and the sweeps are shorter instead: 2 mV steps over the whole window, then 0.1 mV and 0.01 mV steps over two steps of the sweep before, which give the same thresholds to the last printed digit (10.7235 mV at tt, and three seeds at ff) in two thirds of the time.

@@ -2,7 +2,7 @@
 
 The model converts inputs the way the column does, by charge conservation on SUM. Every capacitor is a gate capacitor with Q(V) = C0 (V + a1 V^2/2 + a2 V^3/3) for the voltage V from its gate to its source/drain, and each phase (S, F, then A(k) and H(k) for k = 1..8) gives one equation in OUT, which is solved for all inputs at once by Newton's method, with bisection as a fall-back. The same parameters drive the split DAC of the circuit and, for comparison, a non-split DAC whose C1 goes to VRM as one capacitor at D = 1. From a sweep and a bisection of every code edge the model gives DNL and INL, and from kT/C and the amplifier's noise the input-referred noise.
 
-The parameters come from block simulations at one corner and mismatch sample, run by tools/blockdecks.py for the model_dnl bench (DNL, INL and the non-split ratio) and the agree bench (codes beside the transistor conversion). The step deck is benches/model/step.sp and the sum_cap deck benches/model/sum_cap.sp.
+The parameters come from block simulations at one corner and mismatch sample, run by tools/blockdecks.py for the model_dnl bench (DNL, INL and the non-split ratio) and the agree bench (codes beside the transistor conversions). The step deck is benches/model/step.sp, the sum_cap deck benches/model/sum_cap.sp and the trips deck benches/model/trips.sp. Every deck that holds the array runs with gmin = 1e-15, so that ngspice's default gmin does not add about 8 pA to the leakage of SUM.
 
 ## Parameters
 
@@ -15,9 +15,9 @@ A JSON object with exactly these names, in SI units. A missing, unknown, repeate
 | a1, a2 | 1/V, 1/V^2 | C(V) = C0 (1 + a1 V + a2 V^2) over 1.0 to 1.8 V | C-V fit of the unit |
 | c_sum | F | linear capacitance of SUM to fixed nodes, the amplifier's input included | sum_cap deck |
 | gain_out_v, gain_db | V, dB | open-loop gain at rising output levels, interpolated in dB and held flat outside | amp_dc |
-| trip_hi, trip_lo | V | absolute OUT level at which each comparator trips | comp_offset |
+| trip_hi, trip_lo | V | absolute OUT level, read before the strobe, at which each comparator trips with both on one OUT | trips deck, the amplifier holding OUT in a hold phase |
 | settle_share | | OUT error at the end of A(k) as a share of its step, negative when under-settled | step deck, read as the settle bench reads its cases |
-| drift_v | V | OUT change over one hold phase | step deck |
+| drift_v | V | OUT change over one hold phase, from the junction leakage of SUM and sd1 | step deck |
 | offset_f_v | V | OUT error at the end of F, offset and charge injection together | step deck, at VRM |
 | offset_a1_v | V | OUT error at the end of A(1), which follows F with s1s closed throughout | step deck |
 | offset_a_v | V | OUT error at the end of every later A(k), which follows a hold | step deck, from A(2) |
