@@ -109,9 +109,15 @@ def test_trip_points_need_every_strobe_of_the_search(numbers):
         blockdecks.trip_points(search_log(high, low, numbers))
 
 
+def test_trip_points_take_a_small_overlap_as_the_bracket():
+    # 3.7 mV gave 0 and 3.6 mV gave 1, within the 0.5 mV that decisions may overlap
+    low = LOW_RUNS[:8] + [(3.6, 1)]
+    assert blockdecks.trip_points(search_log(low=low))["trip_lo"] == pytest.approx(1.7 + 3.65e-3)
+
+
 @pytest.mark.parametrize("changes", [
     {8: (4.0, -1)},                # a decision that was not clean
-    {8: (5.0, 0)},                 # 5.0 mV gave 0 above 4.7 mV that gave 1
+    {8: (5.3, 0)},                 # 5.3 mV gave 0, 0.6 mV above 4.7 mV that gave 1
     {3: (9.8, 1), 6: (9.6, 1), 7: (9.4, 1)},   # 5.4 mV left between the last 0 and the first 1
     {index: (1.0 * index, 0) for index in range(9)},   # never 1
     {8: ("nan", 0)},

@@ -33,6 +33,11 @@ set ngbehavior=hsa
 # leaves 2.4 mV.
 TRIP_RUNS = 9
 TRIP_BRACKET_V = 5e-3
+
+# Decisions within this of each other may come out in either order, because
+# OUT still moves by a few uV/ns at a strobe and the first strobe follows the
+# operating point, not another strobe (0.1 mV seen at ss)
+TRIP_OVERLAP_V = 0.5e-3
 # The trips deck prints OUT in mV from these nominal taps
 TAP_HIGH, TAP_LOW = 1.9, 1.7
 TRIP_RUN = re.compile(r"^run (\d+): comp_hi at (\S+) mV gives (\S+), comp_lo at (\S+) mV gives (\S+)$", re.MULTILINE)
@@ -166,9 +171,8 @@ def sum_capacitance(values, caps):
 def trip_points(log):
     """Both comparators' trip points at OUT from the trips deck's log, which must show every strobe of the search.
 
-    Each trip point lies between the highest level that gave 0 and the lowest
-    that gave 1, and every level that gave 0 must lie below every level that
-    gave 1.
+    Each trip point lies halfway between the highest level that gave 0 and
+    the lowest that gave 1. The two may overlap by TRIP_OVERLAP_V at most.
     """
     runs = TRIP_RUN.findall(log)
     if [int(run[0]) for run in runs] != list(range(TRIP_RUNS)):
@@ -189,7 +193,7 @@ def trip_points(log):
         if not levels["0"] or not levels["1"]:
             raise MeasureError(f"{name}: every strobe gave the same decision, so the trip point is outside the search")
         below, above = max(levels["0"]), min(levels["1"])
-        if not below < above:
+        if below - above > TRIP_OVERLAP_V:
             raise MeasureError(f"{name}: OUT at {below:.6f} V gave 0 but {above:.6f} V gave 1")
         if above - below > TRIP_BRACKET_V:
             raise MeasureError(f"{name}: the search left {(above - below) * 1e3:.3g} mV between 0 and 1")
