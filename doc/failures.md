@@ -74,7 +74,7 @@ The three attempts are recorded in doc/attempts/ and named as out_of_reach on th
 
 **A factor of 1.26 in the array's capacitances.** cap_ratio measures each capacitor's small-signal value at 1.4 V across it, which is C0 (1 + 1.4 a1 + 1.96 a2), not the C0 of the C-V polynomial. The ratios are the same either way, but c_sum's weight against the array and the kT/C terms are not, so model_dnl divides the measured values by that factor.
 
-**The comparator search on one OUT read up to 2.6 mV high when OUT was still moving.** The trips deck searches both trip points in one transient, with a charge pump on SUM that moves OUT between strobes. With 70 ns from one strobe to the next, OUT was still settling from the pump and from the last kick when the next strobe came, and trip_hi read 1.9070 V at tt where the same search with OUT settled reads 1.9044 V. Each cycle is now 150 ns, which leaves OUT moving by about 4 uV/ns at the strobe.
+**The comparator search on one OUT read up to 2.6 mV high when OUT was still moving.** The trips deck searches both trip points in one transient, with a charge pump on SUM that moves OUT between strobes. With 70 ns from one strobe to the next, OUT was still settling from the pump and from the last kick when the next strobe came, and trip_hi read 1.9070 V at tt where the same search with OUT settled reads 1.9044 V. Each cycle is now 150 ns, which leaves OUT moving by about 4 uV/ns at the strobe. Even so, at ss with one mismatch seed the first strobe, which follows the operating point and not another strobe, gave 0 at 0.1 mV above a level that later gave 1, and the reader refused the search. It now takes decisions that overlap by up to 0.5 mV as the bracket of the trip point.
 
 ## Benches
 
