@@ -46,48 +46,81 @@ cw_biasn vbn 0 5f
 * check source, 0 V in the measurement
 vcheck inp vsum dc 0
 
-* DC servo
-* The array holds SUM only by charge, so at DC the loop is closed by a servo
-* that moves SUM until OUT sits at VRM. It reaches SUM through 1 Gohm and draws
-* no current from OUT, so SUM then stands where the amplifier itself holds it.
-* Its swing is bounded to 0.5 V about VSUM, as in amp_dc, so that Newton cannot
-* drive SUM far below ground and forward-bias the array's junctions.
-vlevel level 0 1.8
-eservo servo 0 vol='v(vsum) + 0.5*tanh(200*(v(out) - v(level)))'
-rservo servo sum 1g
-cservo sum 0 1
+* OUT held at VRM, SUM searched
+* The array holds SUM only by charge, so no DC loop closes around the amplifier.
+* OUT is held at VRM and SUM is moved against VSUM until the holding source
+* carries no current. The amplifier then drives OUT and its loads alone, and
+* SUM stands where the closed loop would hold it. A servo from OUT to SUM needs
+* about 1500 Newton iterations an operating point under signoff's hsa mode,
+* against about 200 here.
+vhold out 0 1.8
+vsearch sum vsum dc 0
+
+* Under the hsa mode plain Newton never converges in this deck, not even in a DC
+* sweep from the solution 1 mV away, and gmin stepping finds every point. So
+* each operating point goes straight to gmin stepping.
+.options noopiter
 
 .control
 set num_threads=1
-op
-
-* A servo that missed OUT, or a bias that never started, leaves no figure.
 let failed = 0
-let out_error = abs(v(out) - v(level))
-if not (out_error < 2m)
-  echo "servo missed OUT = 1.8 V by $&out_error V"
-  let failed = 1
-end
+
+* secant search on the holding current, at most six steps
+* Every vector is made here, before the first analysis, so that each later
+* operating point's plot sees and updates the same one.
+let x_old = 0
+let x_new = 5m
+let x_next = 0
+let x_check = 0
+let current_old = 0
+let current_new = 0
+let slope = 0
+let step = 1
+let points = 0
+let tail_ua = 0
+let offset = 0
+let moved = 0
+alter vsearch dc = 0
+op
+let current_old = i(vhold)
 let tail_ua = abs(@m.xamp.xtail.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
 echo "tail_ua = $&tail_ua"
 if not (tail_ua > 1)
   echo "the amplifier's tail carries no current"
   let failed = 1
 end
+while points < 6
+  alter vsearch dc = $&x_new
+  op
+  let current_new = i(vhold)
+  let slope = (current_new - current_old) / (x_new - x_old)
+  let x_next = x_new - current_new / slope
+  let step = abs(x_next - x_new)
+  let x_old = x_new
+  let current_old = current_new
+  let x_new = x_next
+  let points = points + 1
+  if step < 10u
+    let points = 6
+  end
+end
+if not (step < 10u)
+  echo "the search still moved SUM by $&step V after six steps"
+  let failed = 1
+end
 
-* offset, as SUM's distance from VSUM with the loop closed
-* Positive means that the loop holds SUM above VSUM.
-let offset = (v(sum) - v(vsum)) * 1e3
+* offset, as SUM's distance from VSUM with OUT at VRM
+* Positive means that the amplifier holds SUM above VSUM.
+let offset = x_new * 1e3
 
 * known answer
-* 5 mV in series with the amplifier's VSUM input must read as 5 mV more.
-set first_plot = $curplot
+* 5 mV in series with the amplifier's VSUM input must move the reading by 5 mV,
+* so with SUM moved as far the current into OUT must stay near zero.
 alter vcheck dc = 5m
+let x_check = x_new + 5m
+alter vsearch dc = $&x_check
 op
-let moved = (v(sum) - v(vsum)) * 1e3 - {$first_plot}.offset
-set second_plot = $curplot
-setplot $first_plot
-let moved = {$second_plot}.moved
+let moved = 5 - i(vhold) / slope * 1e3
 echo "check_moved_mv = $&moved"
 if not (abs(moved - 5) < 0.05)
   echo "5 mV at the input moved the reading by $&moved mV"

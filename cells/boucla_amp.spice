@@ -4,20 +4,22 @@
 
 * tail and input pair
 * The tail is four times the bias diode xp1 at the same L, 12 uA at tt.
-* The pair sets most of the input offset, which goes straight into the code. At
-* 12 mV um for this PMOS, W = 96 and L = 2 give 1.2 mV sigma for the pair, and
-* at 6 uA each it sits in weak inversion with more gm than the 24/1 pair had,
-* which also shrinks what the sinks and the mirror add. Each well is tied to
-* the tail so that the pair sees no body effect at its 0.4 V input.
+* At 6 uA a side the 96/2 pair is in moderate inversion, gm/ID 15.8. Its
+* threshold mismatch (12 mV um, 0.9 mV a device) is about half of the
+* amplifier's offset variance, so the pair stays this large although it puts
+* about 127 fF on SUM. Each well is tied to the tail so that the pair sees no
+* body effect at its 0.4 V input.
 xtail tail vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xin1 foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xin2 foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * sinks
-* Four widths of the bias diode xn1, 14 uA each. gm/ID 4.4 (L=4 table: 2.3 uA/um,
-* 0.42 V overdrive) keeps their gm, and so their noise, well below the pair's.
-xsink1 foldp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsink2 foldn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 4.5 widths of the bias diode xn1 at its L, 14 uA each at gm/ID 4.3. Their gm
+* is 0.64 of the pair's, so 1 mV on a sink's threshold moves the input offset by
+* 0.64 mV. L = 12 gives them the area for 0.5 mV of offset sigma. They are
+* still the largest noise source, about 40 % of the amplifier's noise power.
+xsink1 foldp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=12 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xsink2 foldn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=12 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * NMOS cascodes
 * 8 uA at gm/ID 13 (L=2 table: 0.37 uA/um, gm/gds near 1000)
@@ -25,10 +27,13 @@ xcasn1 mirror vbnc foldp vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.22 as=5.
 xcasn2 out vbnc foldn vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * PMOS mirror
-* 8 uA at gm/ID 7.6 (L=2 table: 0.57 uA/um). vbpc gives them about 0.35 V,
-* which leaves the output cascode at least 0.3 V at OUT = 2.2 V on 3.0 V.
-xtop1 topp mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xtop2 topn mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* 8 uA at gm/ID 7.8, 0.65 of the pair's gm. W/L = 7 keeps the overdrive inside
+* the 0.35 V that vbpc leaves across them, and L = 4 gives the area for 1.0 mV
+* of offset sigma. Their gate capacitance lowers the mirror pole, which costs
+* 7 to 9 degrees of phase margin in F against 14/2 devices. vbpc leaves the
+* output cascode at least 0.3 V at OUT = 2.2 V on 3.0 V.
+xtop1 topp mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xtop2 topn mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * PMOS cascodes
 * 8 uA at gm/ID 10.7 (L=2 table: 0.25 uA/um). Each sits in its own well tied
@@ -39,8 +44,7 @@ xcasp2 out vbpc topn topn sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 ad=8.7 as=8.7 pd
 
 * output load
 * 0.52 pF of MIM narrows the loop. It halves the rms noise at OUT and lifts
-* the phase margin in phase F, where the array adds little load, from 67 to
-* 80 degrees at tt.
+* the phase margin in phase F, where the array adds little load.
 xcload out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends boucla_amp

@@ -3,9 +3,9 @@
 .subckt boucla_ovr avdd dvdd vss inp inn vbn out
 
 * tail
-* vbn is the amplifier's sink bias. W=1 L=4 against the 1.5/4 bias diode's
-* 3 uA gives about 2 uA.
-xtail tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbn is the amplifier's sink bias. W=2.7 at the bias diode's L of 12, against
+* its W=4 and 3 uA, gives about 2 uA.
+xtail tail vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.7 l=12 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * input pair
 * 1 uA a side on W = 20 and 25, L = 2, keeps the pair in weak inversion, where
@@ -27,7 +27,7 @@ xload first mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.5
 * Twice the mirror device against a 2 uA sink, so it balances at the mirror's
 * own gate voltage and adds no systematic offset.
 xgain second first avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink second vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink second vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.7 l=12 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
 * down-shifter on DVDD
 * thick oxide, because its gate swings to AVDD

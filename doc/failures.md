@@ -37,8 +37,9 @@ Each failure met while building the column, with its cause and the fix taken. Th
 1. The first amplifier, a 24/1 input pair: 5.0 mV sigma, the conversions above.
 2. Input offset storage, 4 pF between SUM and the amplifier's input with a switch from OUT closing the amplifier in unity gain during S. It was drawn up, given a fresh review (doc/design_review.rst, Z1 to Z4) and built as far as amp_loop, which showed the flaw: in unity gain OUT sits at VSUM + Vos, near 0.4 V, where the folded cascode's NMOS output stage is in triode. The auto-zero loop had 24 dB of gain at 1 kHz at tt, so it would store an offset at the wrong operating point, not the one at 1.4 to 2.2 V. It was taken out again. A level shift of about 1.4 V in the auto-zero path would mend it, but a resistive shift puts a pole in the loop that leaves no margin.
 3. A 96/2 input pair, four times the area with more gm: 3.9 mV sigma and 8.9 mV at worst (amp_offset, 30 seeds, tt). The PMOS mirror (12 mV um on 14/2) and the NMOS sinks (8.2 mV um on 6/4) now set about 2.5 mV of it, and neither can grow much without moving the bias generator or the output swing at 3.0 V.
+4. Long sinks and a larger mirror. A sensitivity run showed that the 96/2 pair sits in moderate inversion (gm/ID 15.7) and gave only 19 % of the variance, the sinks 29 % and the mirror 52 %. The sinks went to 18/12 and the mirror to 28/4, and the bias diode to L = 12, so that the sinks keep their 14 uA at every corner. amp_offset gave 2.08, 2.25 and 1.91 mV sigma at tt, ss and ff, 4.7 mV at worst, and convert_mc at ff gave -2, -11 and -10 LSB, within the limit (signoff sim on the netlists of that change, schematic blocks and extracted array).
 
-The three attempts are recorded in doc/attempts/ and named as out_of_reach on the convert_mc row, which stays in signoff/pending with the over-range margin.
+The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so the row no longer names them as out of reach. Seed 2 is 1 LSB inside the limit, and the column keeps a few LSB of offset, which digital CDS would remove.
 
 ## Comparators, ladder and level shifter
 
@@ -81,5 +82,9 @@ The three attempts are recorded in doc/attempts/ and named as out_of_reach on th
 **A measure named like a node was taken for a reused failed measure.** The convert deck named its code measures code0 to code9, the same as the nodes, so one failed measure voided the run. They are now bit0 to bit9.
 
 **bias_start read 0 us at every corner.** The supply ramped over 10 us and the figure was clipped at zero, so the start-up circuit was never shown at work. The bench now ramps the supply in 1 us and adds a case that starts with the supply up and the core in its zero-current state (vbp and vbpc at AVDD, vbn and vbnc at VSS, set by .ic). The figure is the worse of the two cases and is not clipped. A core that never starts reads the window's length. With the start-up's sense device wired to vbp (tests/faults/bias_startup_sense_on_vbp.patch) the core stays off in both cases at tt, ss and ff.
+
+**amp_offset spent most of its CPU in its servo.** The bounded servo from OUT to SUM needed about 1500 Newton iterations for each of the deck's two operating points under signoff's hsa mode, where the same circuit with OUT and SUM held by sources needs about 200. Under that mode plain Newton never converges in this deck, even from a nearby solution, so every point ends in gmin stepping. The deck now holds OUT at VRM with a source and moves SUM by a secant search on that source's current, with noopiter, four operating points a run. At tt one run fell from 6.3 to 2.1 s of CPU and the 30 offsets stayed the same to 0.01 uV.
+
+**The first secant search read no current.** ngspice puts a vector made after an analysis into that analysis's plot, and the next operating point's plot cannot see it, so the slope came out invalid in every run. Every vector of the search is now made before the first analysis, where each later plot reads and updates the same one.
 
 **settle read -0.41 LSB at ff, mostly from drift.** OUT keeps rising through the whole 10 us hold, by the same amount after a rising and a falling step, so the value at 10 us was not a final value. At the project's reltol of 1e-4 the simulator also let OUT wander by a few tenths of a mV over the hold, as much as the drift itself, so the deck now runs at reltol=1e-5, which gives the same waveform as 1e-6. The drift is 0.10 LSB every 5 us at tt and ss and 0.33 LSB at ff. The bench now also reads OUT 5 us before the end, carries that drift back in a straight line to the end of the 1 us phase and judges the error against the corrected value, which reads under 0.02 LSB at tt, ss and ff. Uncorrected, the error is -0.60 LSB at ff. The drift is printed as its own figure. It is as large at 0 C as at 27 C, so it is not junction leakage alone, and its source has not been traced.
