@@ -4,20 +4,22 @@
 
 * tail and input pair
 * The tail is four times the bias diode xp1 at the same L, 12 uA at tt.
-* At 6 uA a side the 96/2 pair is in moderate inversion, gm/ID 15.8. Its
-* threshold mismatch (12 mV um, 0.9 mV a device) is about half of the
-* amplifier's offset variance, so the pair stays this large although it puts
-* about 127 fF on SUM. Each well is tied to the tail so that the pair sees no
-* body effect at its 0.4 V input.
+* At 6 uA a side the 192/2 pair is in moderate inversion, gm/ID 17.5. Its
+* width is set by offset, not by gm. Its threshold mismatch (12 mV um, 0.6 mV a
+* device) is still about 40 % of the amplifier's offset variance, and at 96/2
+* the offset sigma would rise from 1.35 to 1.7 mV. The price is 150 fF more on
+* SUM than at 96/2, about 10 % of the feedback factor with today's array. Each
+* well is tied to the tail so that the pair sees no body effect at its 0.4 V
+* input.
 xtail tail vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xin1 foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xin2 foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xin1 foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58
+xin2 foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58
 
 * sinks
-* 4.5 widths of the bias diode xn1 at its L, 14 uA each at gm/ID 4.3. Their gm
-* is 0.64 of the pair's, so 1 mV on a sink's threshold moves the input offset by
-* 0.64 mV. L = 12 gives them the area for 0.5 mV of offset sigma. They are
-* still the largest noise source, about 40 % of the amplifier's noise power.
+* 4.5 widths of the bias diode xn4 at its L, 14 uA each at gm/ID 4.2. Their gm
+* is 0.57 of the pair's, so 1 mV on a sink's threshold moves the input offset by
+* 0.57 mV. L = 12 gives them the area for 0.45 mV of offset sigma. They are
+* still the largest noise source, about 30 % of the amplifier's noise power.
 xsink1 foldp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=12 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xsink2 foldn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=12 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
@@ -27,8 +29,8 @@ xcasn1 mirror vbnc foldp vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.22 as=5.
 xcasn2 out vbnc foldn vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * PMOS mirror
-* 8 uA at gm/ID 7.8, 0.65 of the pair's gm. W/L = 7 keeps the overdrive inside
-* the 0.35 V that vbpc leaves across them, and L = 4 gives the area for 1.0 mV
+* 8 uA at gm/ID 7.7, 0.58 of the pair's gm. W/L = 7 keeps the overdrive inside
+* the 0.35 V that vbpc leaves across them, and L = 4 gives the area for 0.9 mV
 * of offset sigma. Their gate capacitance lowers the mirror pole, which costs
 * 7 to 9 degrees of phase margin in F against 14/2 devices. vbpc leaves the
 * output cascode at least 0.3 V at OUT = 2.2 V on 3.0 V.

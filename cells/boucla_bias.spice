@@ -4,15 +4,22 @@
 
 * beta multiplier core
 * 3 uA a branch at tt. xp1 and xp2 run gm/ID 6.8 (L=4 table: 0.37 uA/um).
-* xn1 is the diode for vbn, drawn at the amplifier sinks' L of 12 so that their
-* 4.5 to 1 width ratio sets the sink current at every corner (4.6 to 4.7 times
-* the core current at tt, ss and ff). xn2 is four xn1 widths, and the 57 kohm
-* of res_high_po in its source sets the core current.
+* xn2 is four xn1 widths, and the 57 kohm of res_high_po in its source sets
+* the core current.
 xp1 vbp vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2 vbn vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2 vbp vbn deg vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp2 core vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn1 core core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn2 vbp core deg vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xr1 deg vss vss sky130_fd_pr__res_high_po w=0.69 l=120
+
+* sink bias
+* vbn has its own diode at the amplifier sinks' L of 12, so that their 4.5 to 1
+* width ratio holds the sink current at every corner (4.6 to 4.7 times the core
+* current at tt, ss and ff). Keep it off the core's diode. The sinks' gate
+* charge kicks vbn when a fold node swings, and inside the core's loop vbn took
+* about 0.4 us to recover, which left 0.3 mV in F after an under-range input.
+xp4 vbn vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn4 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
 * Three long PMOS in series pull su up with 0.5 uA. While vbn is low, xs1
@@ -36,7 +43,7 @@ xnc2 nx vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=13 ad=0.29 as=0.29 pd=2.
 * xpc1 copies the amplifier's PMOS cascode, a third of its width, in its own
 * well like the original. xpc2 runs in triode and puts about 0.35 V across
 * the amplifier's mirror devices.
-xn3 vbpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn3 vbpc core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpc1 vbpc vbpc py py sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpc2 py vbpc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

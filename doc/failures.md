@@ -37,9 +37,11 @@ Each failure met while building the column, with its cause and the fix taken. Th
 1. The first amplifier, a 24/1 input pair: 5.0 mV sigma, the conversions above.
 2. Input offset storage, 4 pF between SUM and the amplifier's input with a switch from OUT closing the amplifier in unity gain during S. It was drawn up, given a fresh review (doc/design_review.rst, Z1 to Z4) and built as far as amp_loop, which showed the flaw: in unity gain OUT sits at VSUM + Vos, near 0.4 V, where the folded cascode's NMOS output stage is in triode. The auto-zero loop had 24 dB of gain at 1 kHz at tt, so it would store an offset at the wrong operating point, not the one at 1.4 to 2.2 V. It was taken out again. A level shift of about 1.4 V in the auto-zero path would mend it, but a resistive shift puts a pole in the loop that leaves no margin.
 3. A 96/2 input pair, four times the area with more gm: 3.9 mV sigma and 8.9 mV at worst (amp_offset, 30 seeds, tt). The PMOS mirror (12 mV um on 14/2) and the NMOS sinks (8.2 mV um on 6/4) now set about 2.5 mV of it, and neither can grow much without moving the bias generator or the output swing at 3.0 V.
-4. Long sinks and a larger mirror. A sensitivity run showed that the 96/2 pair sits in moderate inversion (gm/ID 15.7) and gave only 19 % of the variance, the sinks 29 % and the mirror 52 %. The sinks went to 18/12 and the mirror to 28/4, and the bias diode to L = 12, so that the sinks keep their 14 uA at every corner. amp_offset gave 2.08, 2.25 and 1.91 mV sigma at tt, ss and ff, 4.7 mV at worst, and convert_mc at ff gave -2, -11 and -10 LSB, within the limit (signoff sim on the netlists of that change, schematic blocks and extracted array).
+4. Long sinks, a larger mirror and a wider pair. A sensitivity run showed that the 96/2 pair sits in moderate inversion (gm/ID 15.7) and gave only 19 % of the variance, the sinks 29 % and the mirror 52 %. The sinks went to 18/12 on a vbn diode of their own at L = 12, the mirror to 28/4 and then the pair to 192/2. amp_offset gave 1.49, 1.58 and 1.38 mV sigma at tt, ss and ff, 4.3 mV at worst, and convert_mc at ff gave -10, -2 and -8 LSB, within the limit (signoff sim on the netlists of that change, schematic blocks and extracted array).
 
-The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so the row no longer names them as out of reach. Seed 2 is 1 LSB inside the limit, and the column keeps a few LSB of offset, which digital CDS would remove.
+The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so the row no longer names them as out of reach. Seed 1 is 2 LSB inside the limit, and the column keeps a few LSB of offset, which digital CDS would remove.
+
+**The conversion after an under-range input came out 0.3 mV high.** With the 18/12 sinks on the core's own diode, overrange at ff gave 514 for 1.8052 V after 1.3 V and 513 after 2.205 V, 1 LSB apart, where the 6/4 sinks gave the same code twice. During an under-range conversion OUT sits near 0 V with the sinks in triode, and when pre lifts OUT at the next S the change in their gate charge kicked vbn up by 47 mV. Inside the beta multiplier's loop vbn took about 0.4 us to settle the 1 pF of the new sinks, so about 1 mV was left in F (a two-conversion run of the overrange deck at ff with the bias nodes saved). The sinks now take vbn from a diode of their own, xn4 with its own copy xp4 of the core current. vbn then settles within 0.5 us, and the two codes are equal again, with residues that agree within 4 uV at the input.
 
 ## Comparators, ladder and level shifter
 
@@ -74,6 +76,8 @@ The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so t
 **The first model was 4 LSB above the column at every input.** It had one offset for F and one for every amplify phase, both fitted to a transient of S, F, A(1) and H(1) at VRM (model_dnl's step deck at tt, extracted array, schematic blocks). That fit gave +5.3 mV an amplify phase, and at 1.8052 V the model gave code 517 where the column gave 513. Residues read from a transistor conversion at 1.8 V showed why. The error of A(1) over the model was +1.0 mV, but that of every later cycle was +0.27 mV. A(1) follows F, where s1s has been closed since S, so the charge that s1s injects onto SUM as it opens at the end of A(1) (+0.8 mV on OUT) stands alone. Every later A(k) begins with s1v opening and s1s closing, which take that charge back. The model now has a separate offset for A(1), and the step deck runs A(2) and H(2) at VRM to fit the offset of the later cycles. The comparator's kick at the end of F is also read before the strobe, because it leaves SUM's charge as it was. agree then met its 1 LSB at every input and corner.
 
 **A factor of 1.26 in the array's capacitances.** cap_ratio measures each capacitor's small-signal value at 1.4 V across it, which is C0 (1 + 1.4 a1 + 1.96 a2), not the C0 of the C-V polynomial. The ratios are the same either way, but c_sum's weight against the array and the kT/C terms are not, so model_dnl divides the measured values by that factor.
+
+**model_dnl's gain deck lost its operating point once.** With the 18/12 sinks on the core's own diode, the copy of amp_dc that model_dnl runs found no operating point at OUT = 1.6 V at ss with seed 7, because gmin and source stepping both failed, and read -120 dB, so that sample gave no figure. With the final amplifier and bias the same deck converges at all ten seeds at tt, ss and ff (the gain decks of those 30 samples run by hand, lowest gain 77.7 dB), but in 25 of them some point still reaches its solution only after dynamic gmin stepping has failed. Its bounded servo stays fragile, and holding OUT with a source, as amp_offset now does, would take the servo out.
 
 ## Benches
 
