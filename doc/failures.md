@@ -39,8 +39,11 @@ Each failure met while building the column, with its cause and the fix taken. Th
 1. The first amplifier, a 24/1 input pair: 5.0 mV sigma, the conversions above.
 2. Input offset storage, 4 pF between SUM and the amplifier's input with a switch from OUT closing the amplifier in unity gain during S. It was drawn up, given a fresh review (doc/design_review.rst, Z1 to Z4) and built as far as amp_loop, which showed the flaw: in unity gain OUT sits at VSUM + Vos, near 0.4 V, where the folded cascode's NMOS output stage is in triode. The auto-zero loop had 24 dB of gain at 1 kHz at tt, so it would store an offset at the wrong operating point, not the one at 1.4 to 2.2 V. It was taken out again. A level shift of about 1.4 V in the auto-zero path would mend it, but a resistive shift puts a pole in the loop that leaves no margin.
 3. A 96/2 input pair, four times the area with more gm: 3.9 mV sigma and 8.9 mV at worst (amp_offset, 30 seeds, tt). The PMOS mirror (12 mV um on 14/2) and the NMOS sinks (8.2 mV um on 6/4) now set about 2.5 mV of it, and neither can grow much without moving the bias generator or the output swing at 3.0 V.
+4. Long sinks, a larger mirror and a wider pair. A sensitivity run showed that the 96/2 pair sits in moderate inversion (gm/ID 15.7) and gave only 19 % of the variance, the sinks 29 % and the mirror 52 %. The sinks went to 18/12 on a vbn diode of their own at L = 12, the mirror to 28/4 and then the pair to 192/2. amp_offset gave 1.49, 1.58 and 1.38 mV sigma at tt, ss and ff, 4.3 mV at worst, and convert_mc at ff gave -10, -2 and -8 LSB, within the limit (signoff sim on the netlists of that change, schematic blocks and extracted array).
 
-The three attempts are recorded in doc/attempts/ and named as out_of_reach on the convert_mc row, which stays in signoff/pending with the over-range margin.
+The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so the row no longer names them as out of reach. Seed 1 is 2 LSB inside the limit, and the column keeps a few LSB of offset, which digital CDS would remove.
+
+**The conversion after an under-range input came out 0.3 mV high.** With the 18/12 sinks on the core's own diode, overrange at ff gave 514 for 1.8052 V after 1.3 V and 513 after 2.205 V, 1 LSB apart, where the 6/4 sinks gave the same code twice. During an under-range conversion OUT sits near 0 V with the sinks in triode, and when pre lifts OUT at the next S the change in their gate charge kicked vbn up by 47 mV. Inside the beta multiplier's loop vbn took about 0.4 us to settle the 1 pF of the new sinks, so about 1 mV was left in F (a two-conversion run of the overrange deck at ff with the bias nodes saved). The sinks now take vbn from a diode of their own, xn4 with its own copy xp4 of the core current. vbn then settles within 0.5 us, and the two codes are equal again, with residues that agree within 4 uV at the input.
 
 ## Comparators, ladder and level shifter
 
@@ -78,6 +81,8 @@ The three attempts are recorded in doc/attempts/ and named as out_of_reach on th
 
 **The comparator search on one OUT read up to 2.6 mV high when OUT was still moving.** The trips deck searches both trip points in one transient, with a charge pump on SUM that moves OUT between strobes. With 70 ns from one strobe to the next, OUT was still settling from the pump and from the last kick when the next strobe came, and trip_hi read 1.9070 V at tt where the same search with OUT settled reads 1.9044 V. Each cycle is now 150 ns, which leaves OUT moving by about 4 uV/ns at the strobe. Even so, at ss with one mismatch seed the first strobe, which follows the operating point and not another strobe, gave 0 at 0.1 mV above a level that later gave 1, and the reader refused the search. It now takes decisions that overlap by up to 0.5 mV as the bracket of the trip point.
 
+**model_dnl's gain deck lost its operating point once.** With the 18/12 sinks on the core's own diode, the copy of amp_dc that model_dnl runs found no operating point at OUT = 1.6 V at ss with seed 7, because gmin and source stepping both failed, and read -120 dB, so that sample gave no figure. With the final amplifier and bias the same deck converges at all ten seeds at tt, ss and ff (the gain decks of those 30 samples run by hand, lowest gain 77.7 dB), but in 25 of them some point still reaches its solution only after dynamic gmin stepping has failed. Its bounded servo stays fragile, and holding OUT with a source, as amp_offset now does, would take the servo out.
+
 ## Benches
 
 **Measure results cannot bound another measure's window.** The first convert deck averaged the supply currents from a measured reset time to a measured valid time, and ngspice refused the deck. The window is now fixed by the controller's schedule, from clock 0 (225 ns) to clock 385.
@@ -93,3 +98,7 @@ Most of that drift was ngspice's default gmin, not the circuit. gmin puts 1e-12 
 **agree's list of inputs reached ngspice as a parameter.** signoff writes every condition of a row into the header as `.param`, so the six inputs of agree's rows became `.param inputs=1.4123 1.5377 ...`, which ngspice refuses, and every block deck failed. tools/blockdecks.py now drops a header parameter whose value is a list, and agree reads the list from SIGNOFF_INPUTS.
 
 **Every point of ovr_offset's DC sweeps fell back to gmin stepping.** The amplifier that loads the bias generator sits open loop with both inputs on VSUM, and with it in the deck no point of the sweep converged from the point before (302 gmin steppings in 302 points, 16 s of CPU at tt). Without it the sweep needed 29, but the mismatch draws of every later device then changed, and so did each seed's threshold. The amplifier stays, and the sweeps are shorter instead: 2 mV steps over the whole window, then 0.1 mV and 0.01 mV steps over two steps of the sweep before, which give the same thresholds to the last printed digit (10.7235 mV at tt, and three seeds at ff) in two thirds of the time.
+
+**amp_offset spent most of its CPU in its servo.** The bounded servo from OUT to SUM needed about 1500 Newton iterations for each of the deck's two operating points under signoff's hsa mode, where the same circuit with OUT and SUM held by sources needs about 200. Under that mode plain Newton never converges in this deck, even from a nearby solution, so every point ends in gmin stepping. The deck now holds OUT at VRM with a source and moves SUM by a secant search on that source's current, with noopiter, four operating points a run. At tt one run fell from 6.3 to 2.1 s of CPU and the 30 offsets stayed the same to 0.01 uV.
+
+**The first secant search read no current.** ngspice puts a vector made after an analysis into that analysis's plot, and the next operating point's plot cannot see it, so the slope came out invalid in every run. Every vector of the search is now made before the first analysis, where each later plot reads and updates the same one.
