@@ -45,16 +45,19 @@ cw_biasc vbpc 0 5f
 cw_biasnc vbnc 0 5f
 cw_biasn vbn 0 5f
 
-* probe and servo
-* The servo sets OUT through 1 Gohm into 1 F on SUM, so at 1 Hz the loop is
-* open and the gain is v(out) / v(inp, inn).
-vprobe vsum inp dc 0 ac 1
-* The servo's swing is bounded to 0.5 V about VSUM, so that Newton cannot drive SUM
-* far below ground and forward-bias the array's junctions.
-vlevel level 0 1.8
-eservo servo 0 vol='v(vsum) + 0.5*tanh(200*(v(out) - v(level)))'
-rservo servo sum 1g
-cservo sum 0 1
+* probe, hold and search
+* OUT is held at each level by a source, and SUM is moved against VSUM until
+* that source carries no current, so the amplifier drives OUT and its loads
+* alone. A servo from OUT to SUM found a false solution with OUT at the rail at
+* 1.4 V, tt. The gain is then the pair's transconductance into OUT over the
+* output conductance, each the real part of the holding current at 1 Hz.
+vprobe vsum inp dc 0 ac 0
+vhold out 0 dc 1.8 ac 0
+vsearch sum vsum dc 0
+
+* Under signoff's hsa mode plain Newton does not converge here, and gmin
+* stepping finds every point, so each operating point goes straight to it.
+.options noopiter
 
 * ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
 * and sd1 would draw about 8 pA, as much as their real leakage at ff.
@@ -66,38 +69,122 @@ compose levels values 1.4 1.5 1.6 1.8 2.0 2.1 2.2
 let worst = 1000
 let failed = 0
 let index = 0
+
+* Every vector is made before the first analysis, so that each later plot
+* reads and updates the same one.
+let target = 0
+let x_old = 0
+let x_new = 0
+let x_next = 0
+let current_old = 0
+let current_new = 0
+let slope = 0
+let step = 1
+let points = 0
+let transconductance = 0
+let conductance = 0
+let conductance_dc = 0
+let current_moved = 0
+let target_moved = 0
+let mismatch = 0
+let gain = 0
+let ovr_input_na = 0
+let pair_gm_us = 0
+
 foreach tag 1p4 1p5 1p6 1p8 2p0 2p1 2p2
   let target = levels[index]
-  alter vlevel dc = $&target
+  alter vhold dc = $&target
+
+  * secant search on the holding current, at most eight steps
+  let x_old = 0
+  let x_new = 5m
+  let step = 1
+  let points = 0
+  alter vsearch dc = 0
   op
-  if index = 6
-    let ovr_input_na = abs(i(vsense_ov)) * 1e9
-    echo "ovr_input_na = $&ovr_input_na"
+  let current_old = i(vhold)
+  while points < 8
+    alter vsearch dc = $&x_new
+    op
+    let current_new = i(vhold)
+    let slope = (current_new - current_old) / (x_new - x_old)
+    let x_next = x_new - current_new / slope
+    let step = abs(x_next - x_new)
+    let x_old = x_new
+    let current_old = current_new
+    let x_new = x_next
+    let points = points + 1
+    if step < 10u
+      let points = 8
+    end
   end
-  let error = abs(v(out) - target)
-  if not (error < 2m)
-    echo "servo missed OUT = $&target by $&error V"
+  alter vsearch dc = $&x_new
+  let target_moved = target + 10m
+  alter vhold dc = $&target_moved
+  op
+  let current_moved = i(vhold)
+  alter vhold dc = $&target
+  op
+  let conductance_dc = (i(vhold) - current_moved) / 10m
+  if not (step < 10u)
+    echo "the search at OUT = $&target V still moved SUM by $&step V"
     let failed = failed + 1
   end
+  if index = 3
+    let pair_gm_us = @m.xamp.xin2.msky130_fd_pr__pfet_g5v0d10v5[gm] * 1e6
+  end
+  if index = 6
+    let ovr_input_na = abs(i(vsense_ov)) * 1e9
+  end
+
+  * transconductance into the held OUT per volt across the inputs, then the
+  * conductance that OUT presents
+  alter vprobe ac = 1
+  alter vhold ac = 0
   ac lin 1 1 1
-  let gain = real(db(v(out) / (v(inp) - v(sum))))
-  echo "gain_{$tag}_db = $&gain"
-  if gain > 0
-    if gain < worst
-      let worst = gain
+  let transconductance = real(i(vhold)) / real(v(inp) - v(sum))
+  alter vprobe ac = 0
+  alter vhold ac = 1
+  ac lin 1 1 1
+  let conductance = -real(i(vhold))
+  alter vhold ac = 0
+
+  * known answers
+  * The search's slope is the DC transconductance with its sign turned, and
+  * 10 mV on OUT gives the DC output conductance. Either differing from the
+  * 1 Hz figure means that the gain is not the amplifier's.
+  let mismatch = abs(-slope / transconductance - 1)
+  if mismatch > 0.02
+    echo "DC and 1 Hz transconductance at OUT = $&target V differ by $&mismatch"
+    let failed = failed + 1
+  end
+  let mismatch = abs(conductance_dc / conductance - 1)
+  if mismatch > 0.1
+    echo "DC and 1 Hz output conductance at OUT = $&target V differ by $&mismatch"
+    let failed = failed + 1
+  end
+
+  * A sign that is not positive means a swapped input or a wrong loop.
+  if transconductance > 0
+    if conductance > 0
+      let gain = db(transconductance / conductance)
+      echo "gain_{$tag}_db = $&gain"
+      if gain < worst
+        let worst = gain
+      end
+    else
+      echo "output conductance at OUT = $&target V is not positive"
+      let failed = failed + 1
     end
   else
+    echo "transconductance at OUT = $&target V is not positive"
     let failed = failed + 1
   end
   let index = index + 1
 end
 
-* input-pair transconductance at OUT = 1.8 V, for the settling budget
-alter vlevel dc = 1.8
-op
-let pair_gm_us = @m.xamp.xin2.msky130_fd_pr__pfet_g5v0d10v5[gm] * 1e6
+echo "ovr_input_na = $&ovr_input_na"
 echo "pair_gm_us = $&pair_gm_us"
-
 if failed = 0
   echo "gain_min_db = $&worst"
 end
