@@ -35,8 +35,7 @@ TRIP_RUNS = 9
 TRIP_BRACKET_V = 5e-3
 
 # Decisions within this of each other may come out in either order, because
-# OUT still moves by a few uV/ns at a strobe and the first strobe follows the
-# operating point, not another strobe (0.1 mV seen at ss)
+# OUT still moves by a few uV/ns at a strobe
 TRIP_OVERLAP_V = 0.5e-3
 # The trips deck prints OUT in mV from these nominal taps
 TAP_HIGH, TAP_LOW = 1.9, 1.7

@@ -62,9 +62,12 @@ vdvdd dvdd 0 {vddd}
 vstrobe strobe_in 0 pulse(0 {vddd} {t_first} 1n 1n {t_strobe - 1n} {t_cycle})
 
 * Pump steps, each after the strobe has fallen and the decision is latched
-* 20 ns of 1.25 uA is 25 fC, which moves OUT by 40 to 50 mV.
+* 20 ns of 1.25 uA is 25 fC, which moves OUT by 40 to 50 mV. The first strobe
+* only warms the latches up and moves nothing. Straight after the operating
+* point a comparator decided 1 mV away from where it decides after a strobe
+* (ff, no mismatch), and every strobe in the column follows another.
 .param t_pump=20n i_step=1.25u
-.param p1={t_first + t_strobe + 2n}
+.param p1={t_first + t_cycle + t_strobe + 2n}
 vpump pump 0 pwl(0 0
 + {p1+0*t_cycle} 0 {p1+0*t_cycle+1n} {i_step*1} {p1+0*t_cycle+t_pump} {i_step*1} {p1+0*t_cycle+t_pump+1n} 0
 + {p1+1*t_cycle} 0 {p1+1*t_cycle+1n} {i_step*0.55} {p1+1*t_cycle+t_pump} {i_step*0.55} {p1+1*t_cycle+t_pump+1n} 0
@@ -98,7 +101,7 @@ xloadlowov low_ov 0 0 dvdd dvdd low_ov_load sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(dvdd) v(high_hi) v(low_lo) v(xhigh.xadc.out) v(xlow.xadc.out)
-let t_stop = t_first + runs * t_cycle
+let t_stop = t_first + (runs + 1) * t_cycle
 tran 0.1n $&t_stop 0 5n
 
 * Each run is one strobe: OUT just before it rises, in mV from the tap, and the
@@ -107,9 +110,9 @@ tran 0.1n $&t_stop 0 5n
 meas tran logic find v(dvdd) at=5n
 let run = 0
 while run lt runs
-  let t_read = t_first + run * t_cycle - 1n
-  let t_from = t_first + run * t_cycle + t_strobe - 1n
-  let t_to = t_first + (run + 1) * t_cycle - 2n
+  let t_read = t_first + (run + 1) * t_cycle - 1n
+  let t_from = t_first + (run + 1) * t_cycle + t_strobe - 1n
+  let t_to = t_first + (run + 2) * t_cycle - 2n
   meas tran high_out find v(xhigh.xadc.out) at=$&t_read
   meas tran low_out find v(xlow.xadc.out) at=$&t_read
   meas tran high_least min v(high_hi) from=$&t_from to=$&t_to

@@ -81,6 +81,8 @@ The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so t
 
 **The comparator search on one OUT read up to 2.6 mV high when OUT was still moving.** The trips deck searches both trip points in one transient, with a charge pump on SUM that moves OUT between strobes. With 70 ns from one strobe to the next, OUT was still settling from the pump and from the last kick when the next strobe came, and trip_hi read 1.9070 V at tt where the same search with OUT settled reads 1.9044 V. Each cycle is now 150 ns, which leaves OUT moving by about 4 uV/ns at the strobe. Even so, at ss with one mismatch seed the first strobe, which follows the operating point and not another strobe, gave 0 at 0.1 mV above a level that later gave 1, and the reader refused the search. It now takes decisions that overlap by up to 0.5 mV as the bracket of the trip point.
 
+**The first strobe of the trips deck decided 1 mV away from the others.** With the 192/2 pair and the larger array, agree at ff (no mismatch) stopped because comp_lo gave 1 at 0.19 mV above its tap on the first strobe and 0 at 1.16 mV on a later one, an overlap of 0.97 mV. The first strobe follows the operating point, where the latch's inner nodes stand as no strobe leaves them, while in the column every strobe follows another. The deck now strobes once at the tap before the search, and that decision moves nothing.
+
 **amp_dc's servo settled on a false solution.** With the 18/12 sinks on the core's own diode, the copy of amp_dc that model_dnl runs found no operating point at OUT = 1.6 V at ss with seed 7 and read -120 dB. With the final amplifier, the 192/2 pair and gmin = 1e-15, the same servo found a solution with OUT at the rail at 1.4 V at tt, missed its level by 1.87 V and read -21.7 dB, so model_dnl refused the gain curve (schematic blocks, extracted array, no mismatch). The bounded servo from OUT to SUM stays fragile wherever the circuit changes. amp_dc now holds OUT at each level with a source and moves SUM by a secant search on that source's current, as amp_offset does, and takes the gain as the transconductance into the held OUT over the output conductance, both the real part of the holding current at 1 Hz. Where the servo worked the gains are the same to 0.001 dB (86.983 dB at 1.5 V, tt). The deck checks both against DC differences, the search's slope and a 10 mV step of OUT, which agree within 0.3 %.
 
 ## Benches
