@@ -5,7 +5,7 @@ Comparator trip points with both comparators on one OUT, held by the amplifier
 *
 * The search runs in one transient, because an operating point of the column
 * costs as much as several strobes. After each strobe a charge pump on SUM
-* moves OUT up if the comparator said 0 and down if it said 1, by about 45 mV
+* moves OUT up if the comparator said 0 and down if it said 1, by about 25 mV
 * first and then by 0.55 of the step before, so that a later step can make up
 * for one that fell a little short. OUT then settles for 100 ns before the next
 * strobe, because a level still moving at the strobe shifts the decision by
@@ -41,9 +41,12 @@ cw_strobe strobe vss 20f
 
 * Servo on SUM, in the operating point only
 * It sets the charge on SUM so that OUT starts at its tap. Its swing is bounded
-* about VSUM, as in amp_dc, and it is off in the transient, where SUM holds its
-* charge as in the column.
-bservo vss xadc.sum i='time > 0 ? 0 : 1e-9 * (v(vsum) + 0.5*tanh(200*(v(xadc.out) - v(level))) - v(xadc.sum))'
+* about VSUM, and it is off in the transient, where SUM holds its charge as in
+* the column. At 1 nS every stepping method failed for 6 of 30 mismatch samples,
+* and the transient operating point that ngspice falls back on left SUM near
+* 1 V and OUT at ground. At 1 uS it converges, and at the solution it carries
+* only what leaks off SUM.
+bservo vss xadc.sum i='time > 0 ? 0 : 1e-6 * (v(vsum) + 0.5*tanh(200*(v(xadc.out) - v(level))) - v(xadc.sum))'
 
 * Charge pump on SUM
 * Charge into SUM moves OUT down by that charge over C2. pump is the size of
@@ -62,11 +65,12 @@ vdvdd dvdd 0 {vddd}
 vstrobe strobe_in 0 pulse(0 {vddd} {t_first} 1n 1n {t_strobe - 1n} {t_cycle})
 
 * Pump steps, each after the strobe has fallen and the decision is latched
-* 20 ns of 1.25 uA is 25 fC, which moves OUT by 40 to 50 mV. The first strobe
+* 20 ns of 2.5 uA is 50 fC, which moves OUT by about 25 mV on C2's 2 pF, so the
+* steps reach about 55 mV from the tap in all, well past any seed's offset. The first strobe
 * only warms the latches up and moves nothing. Straight after the operating
 * point a comparator decided 1 mV away from where it decides after a strobe
 * (ff, no mismatch), and every strobe in the column follows another.
-.param t_pump=20n i_step=1.25u
+.param t_pump=20n i_step=2.5u
 .param p1={t_first + t_cycle + t_strobe + 2n}
 vpump pump 0 pwl(0 0
 + {p1+0*t_cycle} 0 {p1+0*t_cycle+1n} {i_step*1} {p1+0*t_cycle+t_pump} {i_step*1} {p1+0*t_cycle+t_pump+1n} 0

@@ -85,6 +85,8 @@ The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so t
 
 **amp_dc's servo settled on a false solution.** With the 18/12 sinks on the core's own diode, the copy of amp_dc that model_dnl runs found no operating point at OUT = 1.6 V at ss with seed 7 and read -120 dB. With the final amplifier, the 192/2 pair and gmin = 1e-15, the same servo found a solution with OUT at the rail at 1.4 V at tt, missed its level by 1.87 V and read -21.7 dB, so model_dnl refused the gain curve (schematic blocks, extracted array, no mismatch). The bounded servo from OUT to SUM stays fragile wherever the circuit changes. amp_dc now holds OUT at each level with a source and moves SUM by a secant search on that source's current, as amp_offset does, and takes the gain as the transconductance into the held OUT over the output conductance, both the real part of the holding current at 1 Hz. Where the servo worked the gains are the same to 0.001 dB (86.983 dB at 1.5 V, tt). The deck checks both against DC differences, the search's slope and a 10 mV step of OUT, which agree within 0.3 %.
 
+**The trips deck found no operating point for 6 of 30 mismatch samples.** In the first clean-clone run with the 2 pF C2, model_dnl stopped at tt seeds 3 and 8 and at ss seeds 5, 7, 8 and 10, because every strobe of trip_hi gave the same decision. The servo that sets SUM in the operating point had a strength of 1 nS, and with it every stepping method failed; the transient operating point that ngspice then falls back on left SUM near 1 V and OUT at ground, so no strobe could trip. At 1 uS the operating point converges, and the servo carries only what leaks off SUM at the solution. The charge pump's 25 fC, sized for the 1 pF C2, also moved OUT by only 12.5 mV on 2 pF, which reaches about 28 mV from the tap in all; a step is now 50 fC, about 25 mV first and 55 mV in all. The deck then gave both trip points at all 31 runs of that CI run's headers (tt, ss and ff, no mismatch and seeds 1 to 10, schematic blocks, extracted array), 58 to 70 s of CPU each.
+
 ## Benches
 
 **Measure results cannot bound another measure's window.** The first convert deck averaged the supply currents from a measured reset time to a measured valid time, and ngspice refused the deck. The window is now fixed by the controller's schedule, from clock 0 (225 ns) to clock 385.
