@@ -19,6 +19,13 @@ detector on the amplifier, bias and array. Z1 to Z4 come from a fresh review of
 a plan to cancel the amplifier's offset by auto-zero in unity gain, in which the
 reviewer ran 15 short transients, operating points and .noise runs. The plan
 was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
+G1 and G3 to G5 come from a design review of the column as first signed off
+(its netlists, a conversion waveform at tt, operating points with each
+threshold moved in turn, a settle run with a smaller gmin, comparators on a
+shared OUT, and the kit's model files), and V2 and V5 from a fresh review of
+the plan for the next two pieces of work, by reading and arithmetic. Their
+figures in the last column come from the CI run of 97a29da (.ci/run on a clean
+clone with an empty HOME), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -41,6 +48,8 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
        corner, 0.05 % on each ratio). model_dnl, which reads C1a, C1b and C2
        separately from cap_ratio's deck on the extracted array at every corner
        and seed, and the model's test of a 0.1 % C1a:C1b error (0.128 LSB).
+       cap_ratio holds only what the drawing adds; the capacitors' own
+       oxide mismatch is drawn in model_dnl (G4).
    * - R2
      - The settling allowance was divided by full scale, not by the step, and
        the model had no settling term, so model_dnl would pass a circuit that
@@ -138,8 +147,9 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
        bias_startup_sense_on_vbp.
    * - F2
      - settle read -0.41 LSB at ff, but both steps ended about 0.3 mV below
-       their 10 us value whatever their direction, a common drift from leakage
-       at 70 C and not settling.
+       their 10 us value whatever their direction, a common drift and not
+       settling. G3 later showed that most of that drift was ngspice's
+       default gmin, not leakage.
      - Moderate
      - The drift over the last 5 us is printed as its own figure, and the row
        is judged against the drift-corrected final value, with the
@@ -279,8 +289,8 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
      - The plan was withdrawn. Cancellation must null the offset with OUT in
        its range, for example with an auxiliary nulling pair on the fold nodes
        while OUT is servoed to VRM, or by a digital offset calibration.
-     - Not covered. convert_mc and the over-range margin stand in the pending
-       list.
+     - Not covered, because no auto-zero was built. convert_mc and the
+       over-range margin were met later by re-sizing the amplifier (G1).
    * - Z2
      - The noise frozen on the storage capacitor is set by the amplifier's own
        noise over the unity-gain bandwidth, 120 uV at ff, and reaches the input
@@ -304,3 +314,88 @@ was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
      - amp_loop keeps its literal tags. The auto-zero phase was taken out with
        the plan.
      - amp_loop as it stands.
+   * - G1
+     - The column's offset spanned -11.6 to +20.6 mV over 30 seeds and
+       convert_mc failed at ff. The amplifier was sized as if its pair set the
+       offset, but at tt the variance split 19 % pair, 29 % sinks and 52 %
+       mirror, and the 96/2 pair sits in moderate inversion, not weak.
+     - Serious
+     - Sinks of 18/12 on a vbn diode of their own (4/12), outside the beta
+       multiplier's loop, a mirror of 28/4 and a 192/2 pair; the pair's and
+       sinks' comments corrected (doc/attempts/convert_mc_4.md). Digital CDS
+       for what is left comes with the next piece of work.
+     - amp_offset with 30 seeds at every corner: -4.28 to +2.41 mV. convert_mc
+       at ff, three seeds: -9 to -3 LSB against 12. column_offset from
+       model_dnl's 30 runs: -4.95 to +4.30 mV. overrange_mc_high and
+       overrange_mc_cap_voltage at 2.24 V, three seeds at ff: code 1022 and
+       1.8406 V at most.
+   * - G3
+     - settle's drift was mostly ngspice's default gmin, 1e-12 S on each of
+       about twenty junctions of the SUM island, about 8 pA. At ff the
+       uncorrected error was -0.596 LSB.
+     - Serious
+     - gmin = 1e-15 on every bench that holds the array (convert, overrange,
+       settle, amp_loop, amp_dc, amp_offset, cap_ratio, and the model's step,
+       sum_cap and trips decks); each of them converges with it. What leaks at ff, 18.5 pA, is the reverse
+       leakage of the units' source and drain junctions to the substrate, half
+       on SUM and half on sd1 (doc/failures.md). settle keeps its
+       drift-corrected row and prints the uncorrected error beside it.
+     - settle at tt, ss and ff: 0.0021, -0.0009 and 0.0036 LSB corrected, and
+       the stretch row settle_uncorrected: 0.0036, -0.0018 and -0.217 LSB.
+       The model's drift term comes from its step deck at the same gmin.
+   * - G4
+     - cap_ratio could not fail with the models that signoff uses: their
+       oxide-thickness mismatch line is commented out, so the 0.007 % spread
+       was threshold mismatch through the C-V slope. With one oxide draw a
+       unit, the old array of 5.4 x 3 units gave a worst DNL of 0.37 LSB over
+       ten draws in the project's model.
+     - Serious
+     - The 'tool:' item capacitor-oxide-mismatch in signoff/pending. model_dnl
+       draws one relative error a unit, sigma 3.443e-3 / sqrt(W L), seeded by
+       the mismatch sample (model/oxide.py), and prints the C1a/C1b and C1/C2
+       errors it gives. The array went to 16 units of 5.4 x 6 (C1a = C1b = 4,
+       C2 = 8, 1 pF and 2 pF), common centroid between dummies, 17.9 um by
+       224.5 um in the 20 um pitch (4019 um2, 1.64 times the old area). Its
+       cost: phase margin 71.1 deg at ff, settle 0.0036 LSB, power 0.160 mW at
+       tt, noise down to 0.115 mV.
+     - dnl and dnl_stretch with the oxide term, 10 seeds at every corner:
+       0.168 LSB at worst (ff), 0.116 without it (dnl_no_oxide). The oxide
+       draws give -0.079 to +0.079 % on C1a/C1b and -0.060 to +0.054 % on
+       C1/C2. The model's tests of the oxide term (tests/test_model.py).
+       cap_ratio on the redrawn, extracted array, 10 seeds at every corner:
+       0.015 % at most against 0.05 %, with DRC and LVS clean
+       (boucla_capdac.toml, SIGNOFF PASS).
+   * - G5
+     - The comparators' trip points were measured on separate inputs, but in
+       the column both share OUT and kick it; on one OUT their difference
+       grows by 1.56 mV at tt.
+     - Moderate
+     - The trips deck (benches/model/trips.sp) drives one OUT from the
+       amplifier with both comparators and the detector on it, and searches
+       both trip points in one transient, after one strobe that warms the
+       latches up.
+     - model_dnl (31 runs) and agree (one a corner) read their trip points
+       from it; agree's model codes are within 1 LSB of the transistors' at
+       all eighteen inputs.
+   * - V2
+     - Digital CDS doubles the uncorrelated noise power, so a single
+       conversion at 0.185 mV would give 0.26 mV against 0.23 mV.
+     - Serious
+     - The array and the amplifier were sized once, for DNL with the oxide
+       term and for 0.163 mV of single-conversion noise at 70 C: C1 of 1 pF
+       and C2 of 2 pF.
+     - noise at 70 C: 0.114, 0.113 and 0.115 mV at tt, ss and ff, against
+       the 0.163 mV that CDS needs (schematic blocks). The CDS noise row
+       comes with the CDS mode.
+   * - V5
+     - CI time. On two cores as slow as the review's machine the run would
+       take about 140 minutes, past CI's 120.
+     - Serious
+     - The budget is counted in conversions. agree runs once per corner and
+       converts its six inputs in turn, with its block decks once; convert_all,
+       cap_voltage and cap_peak are figures of it, so convert runs only at tt
+       and for the mismatch seeds; the over-range seeds are one conversion
+       each; the offset benches search SUM with OUT held instead of a servo.
+     - The CI run of 97a29da: 14161 s of CPU against 115.5 s for one extracted
+       conversion at tt on the same machine in the same session, 122.7
+       conversions.

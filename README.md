@@ -16,99 +16,107 @@ The analog core runs from AVDD = 3.0 to 3.6 V on g5v0d10v5 devices and the contr
 
 ## Results
 
-The tables were made by `make results` (tools/results_table.py) from the spec/values.csv of the whole `signoff run` of each configuration, run by .ci/run on a clean clone of commit fee1cae with an empty HOME. "model" marks a figure of the error model fed by block decks at the same corner and seed. "extracted" marks a bench that holds the drawn array, simulated from its extracted layout (capacitance only) with every other block on its schematic. "schematic" marks a bench with no drawn block in it, "configured" a bench of a kit device or of the logic alone, and "layout" the array's own configuration. The area is the drawn array's bounding box. Where a row holds several inputs or samples, the range is given. A dash marks a corner at which the row is not run. The corners are tt at 3.3 V and 27 C, ss at 3.0 V and 0 C with high resistance and capacitance, and ff at 3.6 V and 70 C with low ones, with DVDD at 1.8, 1.62 and 1.98 V. doc/datasheet.md gives the same tables with each row's margin.
+The tables were made by `make results` (tools/results_table.py) from the spec/values.csv of the whole `signoff run` of each configuration, run by .ci/run on a clean clone of commit 97a29da with an empty HOME. "model" marks a figure of the error model fed by block decks at the same corner and seed. "extracted" marks a bench that holds the drawn array, simulated from its extracted layout (capacitance only) with every other block on its schematic. "schematic" marks a bench with no drawn block in it, "configured" a bench of a kit device or of the logic alone, and "layout" the array's own configuration. The area is the drawn array's bounding box. Where a row holds several inputs or samples, the range is given. A dash marks a corner at which the row is not run. The corners are tt at 3.3 V and 27 C, ss at 3.0 V and 0 C with high resistance and capacitance, and ff at 3.6 V and 70 C with low ones, with DVDD at 1.8, 1.62 and 1.98 V. doc/datasheet.md gives the same tables with each row's margin.
 
-signoff/boucla.toml ended in SIGNOFF OPEN. The one failed row is convert_mc, which stands in signoff/pending as out of reach after three recorded attempts (doc/attempts/). The four planted faults were caught: amp_pcascode_on_vbp by amp_gain, bias_startup_sense_on_vbp by bias_start, amp_load_typed_ten_times by dnl_typical through the model's settling term, and ctrl_strobe_early by the controller bench.
+signoff/boucla.toml ended in SIGNOFF PASS, with every row met at every corner and seed. The four planted faults were caught: amp_pcascode_on_vbp by amp_gain, bias_startup_sense_on_vbp by bias_start, amp_load_typed_ten_times by dnl_typical through the model's settling term, and ctrl_strobe_early by the controller bench. signoff/pending holds two items, both about the sign-off command ('tool:'): the gate capacitors' oxide mismatch, which its models leave out and which the error model draws instead, and the list of agree's inputs, which it writes into the deck header.
 
 | Row | Limit | Unit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
-| Residue amplifier DC gain, lowest over 1.4 to 2.2 V out | at least 72 | dB | 83.068 | 79.308 | 81.983 | extracted |
-| Residue amplifier phase margin on its switched-capacitor load, lowest over its feedback phases | at least 60 | deg | 78.845 | 79.804 | 76.802 | extracted |
-| Residue error at the end of the 1 us amplify phase, extracted array with schematic amplifier | at least -0.5, at most 0.5 | LSB | 0.0057005 | 4.6474e-05 | 0.0083378 | extracted |
-| Offset sigma of the comparator at VRM + 100 mV, ladder included | at most 20 | mV | 5.6914 | 5.6427 | 5.8652 | schematic |
-| Offset sigma of the comparator at VRM - 100 mV, ladder included | at most 20 | mV | 4.9954 | 4.9607 | 5.1489 | schematic |
-| Largest \|DNL\| over every code, untrimmed, model fed by transistor benches, worst corner and seed | at most 0.5 | LSB | 0.037358 to 0.15487 | 0.055257 to 0.1745 | 0.034729 to 0.15984 | model |
-| Largest \|DNL\|, stretch target | at most 0.25 | LSB | 0.037358 to 0.15487 | 0.055257 to 0.1745 | 0.034729 to 0.15984 | model |
-| Modelled DNL of the non-split DAC over that of the split DAC, same capacitors | at least 4 |  | 18.894 to 76.4 | 15.265 to 50.853 | 17.898 to 84.281 | model |
-| Largest \|INL\|, endpoint fit, reported only | reported | LSB | 5.8969 to 5.9966 | 5.8469 to 5.9447 | 6.0984 to 6.1994 | model |
-| Input-referred thermal noise at 70 C, estimated from .noise and kT/C | at most 0.23 | mV | 0.182 | 0.17922 | 0.18482 | schematic |
-| Average power from the analog supply and the VRH, VRL and VSUM sources during one conversion | at most 0.35 | mW | 0.14673 to 0.14715 | – | – | extracted |
+| Residue amplifier DC gain, lowest over 1.4 to 2.2 V out | at least 72 | dB | 85.891 | 82.496 | 83.856 | extracted |
+| Residue amplifier phase margin on its switched-capacitor load, lowest over its feedback phases | at least 60 | deg | 73.699 | 74.784 | 71.123 | extracted |
+| Residue error at the end of the 1 us amplify phase, extracted array with schematic amplifier | at least -0.5, at most 0.5 | LSB | 0.0020876 | -0.00089417 | 0.0035953 | extracted |
+| Offset sigma of the comparator at VRM + 100 mV, ladder included | at most 20 | mV | 5.6881 | 5.6418 | 5.8415 | schematic |
+| Offset sigma of the comparator at VRM - 100 mV, ladder included | at most 20 | mV | 5.0078 | 4.9616 | 5.1545 | schematic |
+| Largest \|DNL\| over every code, untrimmed, model fed by transistor benches, worst corner and seed | at most 0.5 | LSB | 0.066497 to 0.16543 | 0.060131 to 0.15213 | 0.062407 to 0.16802 | model |
+| Largest \|DNL\|, stretch target | at most 0.25 | LSB | 0.066497 to 0.16543 | 0.060131 to 0.15213 | 0.062407 to 0.16802 | model |
+| Modelled DNL of the non-split DAC over that of the split DAC, same capacitors | at least 4 |  | 17.291 to 43.321 | 18.46 to 47.706 | 16.72 to 49.633 | model |
+| Largest \|INL\|, endpoint fit, reported only | reported | LSB | 5.7535 to 6.002 | 5.7261 to 5.951 | 5.9593 to 6.2115 | model |
+| Input-referred thermal noise at 70 C, estimated from .noise and kT/C | at most 0.23 | mV | 0.11399 | 0.11263 | 0.11516 | schematic |
+| Average power from the analog supply and the VRH, VRL and VSUM sources during one conversion | at most 0.35 | mW | 0.15926 to 0.16023 | – | – | extracted |
 | Converted code less the ideal code, DC inputs across full scale, transistors with the controller | at least -12, at most 12 | LSB | -5 to 1 | – | – | extracted |
-| Converted code less the ideal code on six DC inputs, every corner | at least -12, at most 12 | LSB | -5 to 1 | -5 to 1 | -5 to 2 | extracted |
-| Model code less transistor code on six DC inputs, model fed by block benches at the same corner | at least -1, at most 1 | LSB | 0 to 1 | 0 | 0 to 1 | model |
-| Bias generator start-up: time from the supply reaching 90 % until every bias current is within 5 % of its final value | at most 20 | us | 0.39975 | 0.44355 | 0.35993 | schematic |
-| Drawn core area (capacitor array, switches, level shifters), reported only | reported | um2 | 2453 | 2453 | 2453 | configured |
+| Converted code less the ideal code on six DC inputs, every corner; the error of largest magnitude, from agree's transistor conversions | at least -12, at most 12 | LSB | -5 | -5 | -5 | extracted |
+| Model code less transistor code on six DC inputs, model fed by block benches at the same corner; the difference of largest magnitude, one run converting the six in turn | at least -1, at most 1 | LSB | 1 | 0 | 0 | model |
+| Bias generator start-up: time from the supply reaching 90 % until every bias current is within 5 % of its final value | at most 20 | us | 0.54648 | 0.59701 | 0.49542 | schematic |
+| Drawn core area (capacitor array, switches, level shifters), reported only | reported | um2 | 4019.3 | 4019.3 | 4019.3 | configured |
 | Self-checking controller bench around the behavioural converter: failed checks | at most 0 |  | 0 | – | – | configured |
 | Controller outputs that are unknown after reset, Icarus | at most 0 |  | 0 | – | – | configured |
 | Worst setup slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 21.79 | – | – | configured |
 | Worst hold slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 0.1067 | – | – | configured |
 | Routing and DRC violations of the routed controller | at most 0 |  | 0 | – | – | configured |
-| C0 of the unit gate capacitor, C(V) = C0 (1 + a1 V + a2 V^2) fitted over 1.0 to 1.8 V across it | reported | fF | 100.47 | 100.47 | 99.613 | configured |
-| First-order voltage coefficient a1 of the unit gate capacitor | reported | 1/V | 0.29968 | 0.30228 | 0.30769 | configured |
-| Second-order voltage coefficient a2 of the unit gate capacitor | reported | 1/V2 | -0.081529 | -0.082663 | -0.083367 | configured |
-| Current into the over-range detector's input at OUT = 2.2 V | at most 0.2 | nA | 1.7347e-09 | 8.6736e-10 | 3.4694e-09 | extracted |
-| Residue amplifier input-referred offset in the amplify configuration, OUT at VRM, every mismatch sample | reported | mV | -8.8945 to 8.5024 | -9.9353 to 9.3711 | -7.8077 to 7.5803 | extracted |
-| Offset sigma of the comparator at VRM + 100 mV, sized for the ninth digit | at most 8 | mV | 5.6914 | 5.6427 | 5.8652 | schematic |
-| Offset sigma of the comparator at VRM - 100 mV, sized for the ninth digit | at most 8 | mV | 4.9954 | 4.9607 | 5.1489 | schematic |
-| Over-range detector trip point above the VRH pin, every sample | at least 0, at most 20 | mV | 6.9435 to 14.903 | 5.9835 to 14.064 | 8.6465 to 16.546 | schematic |
-| Largest voltage across an array capacitor at the end of each phase from F on, normal inputs | at most 1.85 | V | 1.7996 to 1.7996 | 1.7996 to 1.7997 | 1.7995 to 1.7995 | extracted |
-| Transient peak across an array capacitor from F on, normal inputs, reported only | reported | V | 1.8168 to 1.8282 | 1.8173 to 1.8303 | 1.8137 to 1.8199 | extracted |
-| Converted code less the ideal code at 1.8052 V, fixed mismatch seeds | at least -12, at most 12 | LSB | – | – | -17 to -7 | extracted |
+| C0 of the unit gate capacitor, C(V) = C0 (1 + a1 V + a2 V^2) fitted over 1.0 to 1.8 V across it | reported | fF | 200.96 | 201.2 | 199.05 | configured |
+| First-order voltage coefficient a1 of the unit gate capacitor | reported | 1/V | 0.28807 | 0.28938 | 0.29709 | configured |
+| Second-order voltage coefficient a2 of the unit gate capacitor | reported | 1/V2 | -0.077848 | -0.078574 | -0.080013 | configured |
+| Current into the over-range detector's input at OUT = 2.2 V | at most 0.2 | nA | 0 | 0 | 0 | extracted |
+| Residue amplifier input-referred offset in the amplify configuration, OUT at VRM, every mismatch sample | reported | mV | -4.1003 to 2.2699 | -4.2805 to 2.4119 | -3.9062 to 2.0777 | extracted |
+| Residue error at the end of the 1 us amplify phase against OUT 10 us later, without the drift correction, reported only | reported | LSB | 0.0036138 | -0.0018244 | -0.21677 | extracted |
+| Offset sigma of the comparator at VRM + 100 mV, sized for the ninth digit | at most 8 | mV | 5.6881 | 5.6418 | 5.8415 | schematic |
+| Offset sigma of the comparator at VRM - 100 mV, sized for the ninth digit | at most 8 | mV | 5.0078 | 4.9616 | 5.1545 | schematic |
+| Over-range detector trip point above the VRH pin, every sample | at least 0, at most 20 | mV | 6.7334 to 15.183 | 5.7634 to 14.233 | 8.4464 to 16.886 | schematic |
+| Converted code less the ideal code at 1.8052 V, fixed mismatch seeds | at least -12, at most 12 | LSB | – | – | -9 to -3 | extracted |
+| Code of a 2.24 V input with fixed mismatch seeds, above VRH by more than the column's worst offset and under the 2.25 V input limit | at least 1022, at most 1022 |  | – | – | 1022 | extracted |
+| Largest voltage across an array capacitor at the end of each phase from F on, 2.24 V input, fixed mismatch seeds | at most 1.85 | V | – | – | 1.8397 to 1.8406 | extracted |
 | Code of a 2.205 V input, above VRH by more than any offset of the column | at least 1022, at most 1022 |  | 1022 | 1022 | 1022 | extracted |
 | Code of a 1.3 V input, below VRL | at least 0, at most 0 |  | 0 | 0 | 0 | extracted |
 | Code at 1.8052 V after a 1.3 V input less the code at 1.8052 V after a 2.205 V input | at least -1, at most 1 | LSB | 0 | 0 | 0 | extracted |
-| Largest voltage across an array capacitor at the end of each phase from F on, over- and under-range inputs | at most 1.85 | V | 1.8243 | 1.8226 | 1.8262 | extracted |
-| Transient peak across an array capacitor from F on, over- and under-range inputs, reported only | reported | V | 1.8364 | 1.8327 | 1.8424 | extracted |
-| Input-referred offset of the column, model fed by transistor benches, reported only | reported | mV | -10.03 to 18.885 | -11.568 to 20.556 | -8.4178 to 17.218 | model |
-| Largest \|DNL\| over every code, model fed by transistor benches, typical corner without mismatch | at most 0.5 | LSB | 0.03517 | – | – | model |
+| Largest voltage across an array capacitor at the end of each phase from F on, over- and under-range inputs | at most 1.85 | V | 1.8245 | 1.8229 | 1.8262 | extracted |
+| Transient peak across an array capacitor from F on, over- and under-range inputs, reported only | reported | V | 1.828 | 1.8258 | 1.8286 | extracted |
+| Largest voltage across an array capacitor at the end of each phase from F on, normal inputs | at most 1.85 | V | 1.7996 | 1.7997 | 1.7995 | extracted |
+| Transient peak across an array capacitor from F on, normal inputs, reported only | reported | V | 1.8372 | 1.8416 | 1.8303 | extracted |
+| Input-referred offset of the column, model fed by transistor benches, reported only | reported | mV | -4.3685 to 3.9531 | -4.9484 to 4.2974 | -3.6806 to 3.5636 | model |
+| Largest \|DNL\| over every code, model fed by transistor benches, typical corner without mismatch and so without the oxide term | at most 0.5 | LSB | 0.038269 | – | – | model |
+| C1a/C1b - 1 from the gate capacitors' oxide-thickness mismatch, drawn per unit from the kit's coefficient and the seed, not simulated, reported only | reported | % | -0.079151 to 0.078921 | -0.079151 to 0.078921 | -0.079151 to 0.078921 | model |
+| C1/C2 - 1 from the gate capacitors' oxide-thickness mismatch, drawn per unit from the kit's coefficient and the seed, not simulated, reported only | reported | % | -0.059552 to 0.054292 | -0.059552 to 0.054292 | -0.059552 to 0.054292 | model |
+| Largest \|DNL\| of the dnl row's runs without the drawn oxide term, capacitors as the extracted array simulates, reported only | reported | LSB | 0.036758 to 0.11384 | 0.041216 to 0.1123 | 0.035586 to 0.11569 | model |
 
-signoff/boucla_capdac.toml, the drawn array on its own, ended in SIGNOFF PASS: DRC with the kit's KLayout deck and with Magic's full rules, LVS, extraction, the planted layout fault (capdac_c1b_unit_typed_c2, caught by LVS), and these rows at 10 seeds. The kit's mismatch models move only the threshold voltage, so the simulated ratio spread is small, and a real array's ratio error would come mostly from how it is drawn. The extraction gives 1.739 and 1.737 fF from the C1a and C1b gate lines to SUM and sd1.
+signoff/boucla_capdac.toml, the drawn array on its own, ended in SIGNOFF PASS: DRC with the kit's KLayout deck and with Magic's full rules, LVS, extraction, the planted layout fault (capdac_c1b_unit_typed_c2, caught by LVS), and these rows at 10 seeds. The kit's continuous models leave out the oxide-thickness mismatch of MOS devices, so these ratios show only what the drawing adds (and threshold mismatch seen through the C-V slope). A real array's ratio error comes mostly from the capacitors' own random mismatch, which model_dnl draws per unit from the kit's coefficient (rows oxide_c1a_c1b and oxide_c1_c2 above: up to 0.079 % and 0.060 %, against at most 0.015 % here).
 
 | Row | Limit | Unit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
-| C1a/C1b - 1 by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array; the kit's mismatch moves only the threshold voltage, so the spread comes mostly from the drawn array | at least -0.05, at most 0.05 | % | -0.0062789 to 0.0064757 | -0.0058801 to 0.0058807 | -0.0068837 to 0.0070812 | layout |
-| C1/C2 - 1 (C1 = C1a + C1b) by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array; the kit's mismatch moves only the threshold voltage, so the spread comes mostly from the drawn array | at least -0.05, at most 0.05 | % | -0.0047507 to 0.0076022 | -0.0079381 to 0.0045084 | -0.0086206 to 0.0039587 | layout |
+| C1a/C1b - 1 by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array: what the drawing adds. The capacitors' own random mismatch is not in the kit's models, and the error model carries it | at least -0.05, at most 0.05 | % | -0.0039643 to 0.0054511 | -0.0044533 to 0.0059379 | -0.0034785 to 0.0059632 | layout |
+| C1/C2 - 1 (C1 = C1a + C1b) by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array: what the drawing adds. The capacitors' own random mismatch is not in the kit's models, and the error model carries it | at least -0.05, at most 0.05 | % | 0.0030089 to 0.0096993 | -0.0094798 to -0.0028001 | 0.0077484 to 0.014955 | layout |
 
 ![boucla_capdac layout](doc/boucla_capdac_layout.png)
 
-The array is one column of ten units, 17.9 um by 137 um (layout/boucla_capdac.py, picture written by the same script): dummy C2 C1a C1b C2 C2 C1b C1a C2 dummy from the bottom, with SUM and sd1 on the left, shielded by VSS, and the mirrored gate lines on the right. The SUM switches sit below the units, and the eight level shifters with the transmission gates they drive above them.
+The array is one column of eighteen units of nfet_01v8 5.4 um by 6 um, 17.9 um by 224.5 um (layout/boucla_capdac.py, picture written by the same script): from the bottom dummy, C2 C1a C1b C2 C1b C2 C2 C1a, then the mirror image C1a C2 C2 C1b C2 C1b C1a C2, and a dummy, so that C1a and C1b have four units each and C2 eight, about 1 pF and 2 pF, with a common centroid. SUM and sd1 run on the left, shielded by VSS, and the mirrored gate lines on the right. The SUM switches sit below the units, and the eight level shifters with the transmission gates they drive above them.
 
 ![DNL and INL](doc/boucla_dnl.png)
 
-The model's largest DNL is 0.175 LSB, at ss and the worst of ten seeds, where the comparators' trip points set the ninth digit's odd codes. The non-split DAC on the same capacitors gives 15 to 84 times more. The INL is the smooth bow that the C-V curve of the gate capacitors leaves with a split DAC, about 6 LSB.
+The model's largest DNL is 0.168 LSB, at ff with seed 3, with the oxide term drawn for every unit; the same runs without it give 0.116 LSB at most. The non-split DAC on the same capacitors gives 17 to 50 times more. The INL is the smooth bow that the C-V curve of the gate capacitors leaves with a split DAC, about 6 LSB.
 
 ![Code error against input](doc/boucla_code_error.png)
 
-On transistors the code error runs from 0 LSB at the bottom through -5 LSB near mid-scale to +1 or +2 LSB at the top, and the model, fed only by block decks at the same corner, gives the same code or one more at all eighteen agree inputs. At the end of every phase from F on, the largest capacitor voltage was 1.7997 V for normal inputs and 1.826 V in the over-range run, and the transient peaks, on the switching edges, were 1.83 and 1.842 V.
+On transistors the code error runs from 0 LSB at the bottom through -5 LSB near mid-scale to +1 or +2 LSB at the top, and the model, fed only by block decks at the same corner, gives the same code at seventeen of the eighteen agree inputs and one more at the other (tt). At the end of every phase from F on, the largest capacitor voltage was 1.7997 V for normal inputs, 1.8262 V in the over-range run, and 1.8406 V for a 2.24 V input with mismatch; the transient peaks, on the switching edges, were 1.842 V and 1.829 V in the first two.
 
-The amplifier's offset is the open item of this circuit. It reaches the input about twice, once in F and once through the amplify phases, so the column's input-referred offset spans -11.6 to +20.6 mV over the 30 seeds of model_dnl, and it takes two of the three convert_mc seeds at ff to -17 and -13 LSB (the third gives -7). For the same reason the over-range input of 2.205 V is not above VRH by more than every seed's offset (signoff/pending, doc/failures.md).
+The residue amplifier's offset spans -4.28 to +2.41 mV over its 90 seeds, and the column's input-referred offset -4.95 to +4.30 mV over the 30 seeds of model_dnl. The three convert_mc seeds at ff convert 1.8052 V at -9 to -3 LSB, and a 2.24 V input, above VRH by more than any of those offsets, gives 1022 at each seed.
 
 ## CI time
 
-The whole .ci/run of fee1cae took 23 min 16 s on 8 cores and 147.1 CPU-minutes (8714 s of user and 112 s of system time, all of it counted by /usr/bin/time). The run of 1b968c8 just before it, with the same benches and the same figures, took 20 min 1 s and 136.3 CPU-minutes. On 2 cores it would take about 75 minutes by that CPU time; it was not run there. Summed wall time of each bench's runs in the run of fee1cae, from the start of each run to its log's last write, which bounds its CPU time from above while eight runs share the machine:
+The whole .ci/run of 97a29da took 38 min 41 s on 8 cores and 14161 s of CPU (13907 s user and 254 s system, counted by /usr/bin/time). One extracted conversion at tt (`signoff sim signoff/boucla.toml convert --corner tt --at vin=1.8052 --samples 0 -j 1`) took 115.5 s of CPU on the same machine in the same session, so the run costs 122.7 conversions; CI's budget is 130. On two cores of that speed it would take about 118 minutes; it was not run there. CPU of each bench in that run, summed over the processes whose working folder was the bench's run folder, sampled once a second (13786 s in all, the rest in processes that ended within a second and in pip and apt):
 
-| Bench | Runs | Minutes | Each |
+| Bench | Runs | CPU (s) | Each (s) |
 |---|---|---|---|
-| agree (a conversion and the model's block decks) | 18 | 41.2 | 137 s |
-| convert | 26 | 31.2 | 72 s |
-| model_dnl | 31 | 28.1 | 54 s |
-| comp_offset | 90 | 14.7 | 10 s |
-| overrange | 3 | 12.4 | 4.1 min |
-| ovr_offset | 90 | 12.1 | 8 s |
-| amp_offset | 90 | 5.4 | 4 s |
-| settle | 3 | 4.2 | 84 s |
-| ctrl_flow (OpenROAD on 2 cores) | 1 | 2.6 | 157 s |
-| amp_loop, amp_dc, bias_start, noise, cv, ctrl_bench | 16 | 3.0 | |
-| faults (four, each rerun once) | 4 | 1.0 | the check's own wall time |
-| boucla_capdac.toml, whole | | 0.4 | |
+| model_dnl (the model's block decks and the model) | 31 | 4040 | 130 |
+| agree (six conversions and the model's block decks, once a corner) | 3 | 2940 | 980 |
+| convert (eleven inputs at tt, three seeds at 1.8052 V and three at 2.24 V at ff) | 17 | 2406 | 142 |
+| overrange (four conversions a run) | 3 | 1613 | 538 |
+| ovr_offset | 90 | 708 | 7.9 |
+| settle | 3 | 506 | 169 |
+| comp_offset | 90 | 432 | 4.8 |
+| ctrl_flow (OpenROAD) | 1 | 259 | 259 |
+| faults (four, each rerun once) | 4 | 177 | |
+| amp_offset | 90 | 164 | 1.8 |
+| amp_loop | 3 | 104 | 35 |
+| bias_start | 3 | 91 | 30 |
+| boucla_capdac.toml (cap_ratio 30 runs, DRC, LVS, extraction, its fault) | | 104 | |
+| amp_dc, noise, cv, ctrl_bench | 9 | 54 | |
 
-On a quiet machine at tt, one agree run took 46 s of CPU for its conversion and 48 s for its block decks, and one model_dnl run 45 s for its decks and 0.3 s for the model itself. One extracted conversion took 61 s of CPU at tt on a quiet machine, against 100 s with the configuration's reltol of 1e-4, so convert and overrange set reltol = 1e-3 in their decks. At tt the six convert_all inputs gave the same codes at both tolerances. At ss and ff seven of the twelve inputs were also run at 1e-4, with the earlier 24/1 input pair, and gave the same codes, and the other five were not run.
+A conversion inside the run took about 140 s of CPU, against 115.5 s alone, because eight simulations share the machine's caches. Alone on the machine, the block decks of one model_dnl run (tt, seed 3, that run's netlists) took 87 s of CPU: 42 s the trips deck, 28 s the step deck, 12 s amp_dc and 5 s the other four.
 
 What is not met is listed in signoff/pending, which CI prints before the verdict.
 
 ## Error model
 
-The model in model/ converts inputs by charge conservation on SUM, phase by phase, with each capacitor holding Q(V) = C0 (V + a1 V^2/2 + a2 V^3/3) (model/README.md). Its parameters come from block decks that model_dnl and agree run at signoff's corner and mismatch seed: the gate capacitor's C-V fit (cv), C1a, C1b and C2 by charge on the extracted array (cap_ratio) with SUM's own capacitance (benches/model/sum_cap.sp), the amplifier's gain at seven output levels (amp_dc), both comparator trip points with the ladder (comp_offset, 8 halvings), the noise (noise), and one short transient of the column (benches/model/step.sp) that gives the references at the pins, three offsets (F, A(1) and the later amplify phases), the settling share and the drift. model_dnl prints DNL, INL and the non-split DAC's DNL ratio, and agree converts each of six inputs on transistors and in the model at the same corner. The rows dnl, dnl_stretch, nonsplit_ratio and inl run model_dnl with 10 seeds at each corner, and dnl_typical once at tt without mismatch, for the planted fault that the model must see.
+The model in model/ converts inputs by charge conservation on SUM, phase by phase, with each capacitor holding Q(V) = C0 (V + a1 V^2/2 + a2 V^3/3) (model/README.md). Its parameters come from block decks that model_dnl and agree run at signoff's corner and mismatch seed: the gate capacitor's C-V fit (cv), C1a, C1b and C2 by charge on the extracted array (cap_ratio) with SUM's own capacitance (benches/model/sum_cap.sp), the amplifier's gain at seven output levels (amp_dc), both comparator trip points with both comparators and the detector on one OUT driven by the amplifier (benches/model/trips.sp), the noise (noise), and one short transient of the column (benches/model/step.sp) that gives the references at the pins, three offsets (F, A(1) and the later amplify phases), the settling share and the drift. Every deck that holds the array runs with gmin = 1e-15, so that ngspice's default gmin adds no false leakage on SUM. With a mismatch sample, model_dnl also draws the gate capacitors' oxide-thickness mismatch, one relative error a unit with sigma 3.443e-3 / sqrt(W L) from the kit's reference model, seeded by the sample (model/oxide.py); this term comes from the kit's coefficient and is not simulated. model_dnl prints DNL, INL and the non-split DAC's DNL ratio, with and without that term. agree runs once a corner: it converts six inputs in turn on transistors and in the model, with the model's block decks run once, and prints each input's codes, the signed difference and error of largest magnitude, and the capacitor voltages. The rows dnl, dnl_stretch, nonsplit_ratio and inl run model_dnl with 10 seeds at each corner, and dnl_typical once at tt without mismatch, for the planted fault that the model must see.
 
 ## Controller flow
 
@@ -119,12 +127,12 @@ flow/run_flow.sh takes boucla_ctrl through OpenROAD-flow-scripts on sky130hd at 
 | Block | File | Circuit |
 |---|---|---|
 | boucla_bias | cells/boucla_bias.spice | beta multiplier with res_high_po, start-up, wide-swing cascode references |
-| boucla_amp | cells/boucla_amp.spice | PMOS-input folded cascode with a 96/2 pair, cascoded PMOS mirror, 0.52 pF MIM on OUT |
+| boucla_amp | cells/boucla_amp.spice | PMOS-input folded cascode with a 192/2 pair, 18/12 sinks, cascoded 28/4 PMOS mirror, 0.52 pF MIM on OUT |
 | boucla_ladder | cells/boucla_ladder.spice | eight 25 kOhm res_high_po segments, decoupled taps at 1.7 and 1.9 V |
 | boucla_comp | cells/boucla_comp.spice | double-tail comparator, NMOS pair, strobe level shifter, SR latch on DVDD |
 | boucla_ovr | cells/boucla_ovr.spice | static two-stage over-range detector, weak-inversion pair of 20/25, about 10 mV above VRH |
 | boucla_lvlshift | cells/boucla_lvlshift.spice | cross-coupled DVDD to AVDD shifter with both outputs |
-| boucla_capdac | cells/boucla_capdac.spice, layout/boucla_capdac.py | 2 + 2 + 4 units of 125 fF, transmission gates, matched s1s and s1v, drawn |
+| boucla_capdac | cells/boucla_capdac.spice, layout/boucla_capdac.py | 4 + 4 + 8 units of about 250 fF, transmission gates, matched s1s and s1v, drawn |
 | boucla_adc | cells/boucla_adc.spice | the column, wiring only |
 | boucla_ctrl | rtl/boucla_ctrl.sv | phase sequencer, over-range hold and shift-add of nine digits, 385 clocks |
 
@@ -141,4 +149,4 @@ make plots      # the datasheet's plots from a whole run (PLOT_RUN=build/signoff
 python3 -m model PARAMS.json --convert 1.8052   # the model on its own, from a run's params.json
 ```
 
-`make check` runs the Python tests (pytest), the controller's Icarus test, builds the layout and runs `signoff run` on signoff/boucla.toml and signoff/boucla_capdac.toml. The project needs the sign-off command `signoff`, with ngspice 45 (with XSPICE and the ivlng d_cosim library), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout, Magic, Netgen, numpy, gdstk and the sky130A PDK under PDK_ROOT. `make plots` also needs matplotlib, which CI does not install. Only a last line of SIGNOFF PASS from signoff is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`make check` runs the Python tests (pytest), the controller's Icarus test, builds the layout and runs `signoff run` on signoff/boucla.toml and signoff/boucla_capdac.toml. `make demo` and `make check` first install, with pip into the Python that PYTHON names (python3 unless set), any of the packages they import that is missing: pytest, numpy and gdstk. The project needs the sign-off command `signoff`, with ngspice 45 (with XSPICE and the ivlng d_cosim library), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT. `make plots` also needs matplotlib, which CI does not install. Only a last line of SIGNOFF PASS from signoff is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.

@@ -2,7 +2,7 @@
 
 Boucla is one column of a 10-bit cyclic ADC for the readout chip of a capsule-endoscope image sensor, on SKY130. It converts a single-ended pixel level between VRL = 1.4 V and VRH = 2.2 V in 385 clocks, 19.25 us at 20 MHz. The analog core runs from AVDD on g5v0d10v5 devices, and the controller and the switch drive run from DVDD.
 
-The column holds one residue amplifier and one array of three nfet_01v8 gate capacitors (C1a and C1b of two 125 fF units each, C2 of four), with the gates on the signal side and the source and drain on the summing node SUM at 0.4 V. The input is sampled on all three, moved onto OUT by charge transfer, and then a 1.5-bit stage is used eight times. In each amplify phase the amplifier gives Vo = 2 Vo - VR(D), where the reference is VRH for D = 2, VRL for D = 0, and for D = 1 the mid-point, made by charge with C1a on VRH and C1b on VRL. Because the sampling capacitor is split in two halves (C1a = C1b = C2/2), the C-V curve of the gate capacitors acts the same way on every code transition and shows up as a smooth INL, not as DNL (Wei, Yasutomi and Kawahito, "Extremely small differential non-linearity in a DMOS capacitor based cyclic ADC for CMOS image sensors", sections 3 and 4).
+The column holds one residue amplifier and one array of three nfet_01v8 gate capacitors (C1a and C1b of four units of about 250 fF each, C2 of eight, so about 1 pF, 1 pF and 2 pF), with the gates on the signal side and the source and drain on the summing node SUM at 0.4 V. The input is sampled on all three, moved onto OUT by charge transfer, and then a 1.5-bit stage is used eight times. In each amplify phase the amplifier gives Vo = 2 Vo - VR(D), where the reference is VRH for D = 2, VRL for D = 0, and for D = 1 the mid-point, made by charge with C1a on VRH and C1b on VRL. Because the sampling capacitor is split in two halves (C1a = C1b = C2/2), the C-V curve of the gate capacitors acts the same way on every code transition and shows up as a smooth INL, not as DNL (Wei, Yasutomi and Kawahito, "Extremely small differential non-linearity in a DMOS capacitor based cyclic ADC for CMOS image sensors", sections 3 and 4).
 
 Two dynamic comparators at VRCH = 1.9 V and VRCL = 1.7 V, taken from a resistor ladder between VRH and VRL, give one digit D = 0, 1 or 2 at the end of the transfer phase and of each of the eight hold phases. The ninth digit, from the last hold phase, has no redundancy, and the two trip points set the edges of the odd codes directly. The controller adds the nine digits as code = 2 code + D, which gives codes 0 to 1022 with 511 at 1.8 V and an LSB of 0.8 V / 1024 = 0.78125 mV. Code 1023 never occurs. A static detector compares OUT with VRH and lets the controller stop a residue that runs above full scale.
 
@@ -24,14 +24,16 @@ The figures are from the CI run named under Results, at the worst of the tt, ss 
 |---|---|---|
 | Resolution | 10 bits, codes 0 to 1022, LSB 0.78125 mV | design |
 | Conversion time | 385 clocks, 19.25 us at 20 MHz | controller |
-| Largest \|DNL\|, untrimmed, 10 seeds at each corner | 0.175 LSB (ss) | model |
+| Largest \|DNL\|, untrimmed, 10 seeds at each corner, with the gate capacitors' oxide mismatch drawn | 0.168 LSB (ff) | model |
+| The same without the oxide term | 0.116 LSB (ff) | model |
 | Largest \|INL\|, endpoint fit | 6.2 LSB, a smooth bow from the C-V curve | model |
-| Non-split DAC's DNL over the split DAC's, same capacitors | 15 or more | model |
-| Input-referred noise at 70 C | 0.185 mV rms, an estimate from .noise and kT/C | schematic |
-| Input-referred offset of the column, 30 seeds | -11.6 to +20.6 mV | model |
-| Average power at tt and 3.3 V | 0.147 mW | extracted array |
-| Residue amplifier gain and phase margin | 79.3 dB and 76.8 deg | extracted array |
-| Drawn area of the capacitor array, switches and level shifters | 2453 um2, 17.9 um by 137 um | layout |
+| Non-split DAC's DNL over the split DAC's, same capacitors | 16.7 or more | model |
+| Input-referred noise at 70 C | 0.115 mV rms, an estimate from .noise and kT/C | schematic |
+| Input-referred offset of the column, 30 seeds | -4.9 to +4.3 mV | model |
+| Residue amplifier offset, 90 seeds | -4.3 to +2.4 mV | extracted array |
+| Average power at tt and 3.3 V | 0.160 mW | extracted array |
+| Residue amplifier gain and phase margin | 82.5 dB (ss) and 71.1 deg (ff) | extracted array |
+| Drawn area of the capacitor array, switches and level shifters | 4019 um2, 17.9 um by 224.5 um | layout |
 
 The amplifier, bias, ladder, comparators and detector are not drawn yet, so the column's whole area is not known.
 
@@ -46,7 +48,7 @@ boucla_adc is the analog column and only wires the blocks together. Every contro
 | avdd | supply | 3.0 to 3.6 V | analog supply |
 | dvdd | supply | 1.62 to 1.98 V | logic supply of the switch drive, the comparator latches and the detector output |
 | vss | ground | 0 V | the one ground |
-| vin | input | analog, 1.4 to 2.2 V | pixel level, sampled on C1a, C1b and C2 (1 pF in all) in phase S |
+| vin | input | analog, 1.4 to 2.2 V | pixel level, sampled on C1a, C1b and C2 (about 4 pF in all) in phase S |
 | vrh | input | analog, 2.2 V | top reference, OUT preset level, top of the ladder and the detector's reference |
 | vrl | input | analog, 1.4 V | bottom reference and bottom of the ladder |
 | vsum | input | analog, 0.4 V | summing level at the amplifier's non-inverting input, SUM reset level and C1's source/drain level in H |
@@ -172,11 +174,11 @@ With VIN above VRH every digit is 2, and without a limit each amplify phase woul
 
 An input below VRL gives code 0 with no special handling. The conversion after an over- or under-range one is not affected. The overrange bench converts 1.8052 V once after a 2.205 V input and once after a 1.3 V input, and holds the two codes within 1 LSB of each other. A detector threshold below zero would force 2 on residues that should give a smaller digit and leave missing codes. The threshold is therefore held between 0 and 20 mV at every corner and mismatch seed.
 
-The amplifier's input offset reaches the input about twice, once in F and once through the amplify phases. The over-range test input of 2.205 V is 5 mV above VRH, which is less than that doubled offset at the worst seeds, and a column with a large negative offset could convert it below 1022. The overrange bench runs without mismatch, and this margin is an open item of the project.
+The amplifier's input offset reaches the input about twice, once in F and once through the amplify phases, and the column's input-referred offset spans -4.9 to +4.3 mV over model_dnl's 30 seeds. The nominal overrange bench converts 2.205 V, 5 mV above VRH, without mismatch. With mismatch, three seeds at ff each convert 2.24 V, above VRH by more than the worst of those offsets and below the 2.25 V input limit: each gives 1022, with at most 1.8406 V across any array capacitor at the end of each phase from F on (rows overrange_mc_high and overrange_mc_cap_voltage).
 
 ## Results
 
-Every figure and plot below comes from one CI run: .ci/run on a clean clone of commit fee1cae with an empty HOME, 23 min on 8 cores. signoff/boucla.toml ended in SIGNOFF OPEN, with convert_mc the one failed row, which stands in signoff/pending as out of reach after three recorded attempts. signoff/boucla_capdac.toml ended in SIGNOFF PASS. Each planted fault (two in circuits, one in the layout and one in the logic) was caught.
+Every figure and plot below comes from one CI run: .ci/run on a clean clone of commit 97a29da with an empty HOME, 39 min on 8 cores and 122.7 times the CPU of one extracted conversion at tt. signoff/boucla.toml and signoff/boucla_capdac.toml both ended in SIGNOFF PASS, with every row met. Each planted fault (three in circuits, one in the layout and one in the logic) was caught. signoff/pending holds two items about the sign-off command itself: the gate capacitors' oxide mismatch, which its models leave out and which the error model draws from the kit's coefficient, and the header line that the list of agree's inputs becomes.
 
 The tables are made by `tools/results_table.py --datasheet` from the run's spec/values.csv. The From column says where each figure comes from:
 
@@ -195,58 +197,64 @@ The column, signoff/boucla.toml with its locked limits (`make datasheet-tables`)
 
 | Row | Limit | Unit | tt | ss | ff | Margin | From |
 |---|---|---|---|---|---|---|---|
-| Residue amplifier DC gain, lowest over 1.4 to 2.2 V out | at least 72 | dB | 83.068 | 79.308 | 81.983 | 7.308 | extracted |
-| Residue amplifier phase margin on its switched-capacitor load, lowest over its feedback phases | at least 60 | deg | 78.845 | 79.804 | 76.802 | 16.8 | extracted |
-| Residue error at the end of the 1 us amplify phase, extracted array with schematic amplifier | at least -0.5, at most 0.5 | LSB | 0.0057005 | 4.6474e-05 | 0.0083378 | 0.4917 | extracted |
-| Offset sigma of the comparator at VRM + 100 mV, ladder included | at most 20 | mV | 5.6914 | 5.6427 | 5.8652 | 14.13 | schematic |
-| Offset sigma of the comparator at VRM - 100 mV, ladder included | at most 20 | mV | 4.9954 | 4.9607 | 5.1489 | 14.85 | schematic |
-| Largest \|DNL\| over every code, untrimmed, model fed by transistor benches, worst corner and seed | at most 0.5 | LSB | 0.037358 to 0.15487 | 0.055257 to 0.1745 | 0.034729 to 0.15984 | 0.3255 | model |
-| Largest \|DNL\|, stretch target | at most 0.25 | LSB | 0.037358 to 0.15487 | 0.055257 to 0.1745 | 0.034729 to 0.15984 | 0.0755 | model |
-| Modelled DNL of the non-split DAC over that of the split DAC, same capacitors | at least 4 |  | 18.894 to 76.4 | 15.265 to 50.853 | 17.898 to 84.281 | 11.27 | model |
-| Largest \|INL\|, endpoint fit, reported only | reported | LSB | 5.8969 to 5.9966 | 5.8469 to 5.9447 | 6.0984 to 6.1994 | – | model |
-| Input-referred thermal noise at 70 C, estimated from .noise and kT/C | at most 0.23 | mV | 0.182 | 0.17922 | 0.18482 | 0.04518 | schematic |
-| Average power from the analog supply and the VRH, VRL and VSUM sources during one conversion | at most 0.35 | mW | 0.14673 to 0.14715 | – | – | 0.2029 | extracted |
+| Residue amplifier DC gain, lowest over 1.4 to 2.2 V out | at least 72 | dB | 85.891 | 82.496 | 83.856 | 10.5 | extracted |
+| Residue amplifier phase margin on its switched-capacitor load, lowest over its feedback phases | at least 60 | deg | 73.699 | 74.784 | 71.123 | 11.12 | extracted |
+| Residue error at the end of the 1 us amplify phase, extracted array with schematic amplifier | at least -0.5, at most 0.5 | LSB | 0.0020876 | -0.00089417 | 0.0035953 | 0.4964 | extracted |
+| Offset sigma of the comparator at VRM + 100 mV, ladder included | at most 20 | mV | 5.6881 | 5.6418 | 5.8415 | 14.16 | schematic |
+| Offset sigma of the comparator at VRM - 100 mV, ladder included | at most 20 | mV | 5.0078 | 4.9616 | 5.1545 | 14.85 | schematic |
+| Largest \|DNL\| over every code, untrimmed, model fed by transistor benches, worst corner and seed | at most 0.5 | LSB | 0.066497 to 0.16543 | 0.060131 to 0.15213 | 0.062407 to 0.16802 | 0.332 | model |
+| Largest \|DNL\|, stretch target | at most 0.25 | LSB | 0.066497 to 0.16543 | 0.060131 to 0.15213 | 0.062407 to 0.16802 | 0.08198 | model |
+| Modelled DNL of the non-split DAC over that of the split DAC, same capacitors | at least 4 |  | 17.291 to 43.321 | 18.46 to 47.706 | 16.72 to 49.633 | 12.72 | model |
+| Largest \|INL\|, endpoint fit, reported only | reported | LSB | 5.7535 to 6.002 | 5.7261 to 5.951 | 5.9593 to 6.2115 | – | model |
+| Input-referred thermal noise at 70 C, estimated from .noise and kT/C | at most 0.23 | mV | 0.11399 | 0.11263 | 0.11516 | 0.1148 | schematic |
+| Average power from the analog supply and the VRH, VRL and VSUM sources during one conversion | at most 0.35 | mW | 0.15926 to 0.16023 | – | – | 0.1898 | extracted |
 | Converted code less the ideal code, DC inputs across full scale, transistors with the controller | at least -12, at most 12 | LSB | -5 to 1 | – | – | 7 | extracted |
-| Converted code less the ideal code on six DC inputs, every corner | at least -12, at most 12 | LSB | -5 to 1 | -5 to 1 | -5 to 2 | 7 | extracted |
-| Model code less transistor code on six DC inputs, model fed by block benches at the same corner | at least -1, at most 1 | LSB | 0 to 1 | 0 | 0 to 1 | 0 | model |
-| Bias generator start-up: time from the supply reaching 90 % until every bias current is within 5 % of its final value | at most 20 | us | 0.39975 | 0.44355 | 0.35993 | 19.56 | schematic |
-| Drawn core area (capacitor array, switches, level shifters), reported only | reported | um2 | 2453 | 2453 | 2453 | – | configured |
+| Converted code less the ideal code on six DC inputs, every corner; the error of largest magnitude, from agree's transistor conversions | at least -12, at most 12 | LSB | -5 | -5 | -5 | 7 | extracted |
+| Model code less transistor code on six DC inputs, model fed by block benches at the same corner; the difference of largest magnitude, one run converting the six in turn | at least -1, at most 1 | LSB | 1 | 0 | 0 | 0 | model |
+| Bias generator start-up: time from the supply reaching 90 % until every bias current is within 5 % of its final value | at most 20 | us | 0.54648 | 0.59701 | 0.49542 | 19.4 | schematic |
+| Drawn core area (capacitor array, switches, level shifters), reported only | reported | um2 | 4019.3 | 4019.3 | 4019.3 | – | configured |
 | Self-checking controller bench around the behavioural converter: failed checks | at most 0 |  | 0 | – | – | 0 | configured |
 | Controller outputs that are unknown after reset, Icarus | at most 0 |  | 0 | – | – | 0 | configured |
 | Worst setup slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 21.79 | – | – | 21.79 | configured |
 | Worst hold slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 0.1067 | – | – | 0.1067 | configured |
 | Routing and DRC violations of the routed controller | at most 0 |  | 0 | – | – | 0 | configured |
-| C0 of the unit gate capacitor, C(V) = C0 (1 + a1 V + a2 V^2) fitted over 1.0 to 1.8 V across it | reported | fF | 100.47 | 100.47 | 99.613 | – | configured |
-| First-order voltage coefficient a1 of the unit gate capacitor | reported | 1/V | 0.29968 | 0.30228 | 0.30769 | – | configured |
-| Second-order voltage coefficient a2 of the unit gate capacitor | reported | 1/V2 | -0.081529 | -0.082663 | -0.083367 | – | configured |
-| Current into the over-range detector's input at OUT = 2.2 V | at most 0.2 | nA | 1.7347e-09 | 8.6736e-10 | 3.4694e-09 | 0.2 | extracted |
-| Residue amplifier input-referred offset in the amplify configuration, OUT at VRM, every mismatch sample | reported | mV | -8.8945 to 8.5024 | -9.9353 to 9.3711 | -7.8077 to 7.5803 | – | extracted |
-| Offset sigma of the comparator at VRM + 100 mV, sized for the ninth digit | at most 8 | mV | 5.6914 | 5.6427 | 5.8652 | 2.135 | schematic |
-| Offset sigma of the comparator at VRM - 100 mV, sized for the ninth digit | at most 8 | mV | 4.9954 | 4.9607 | 5.1489 | 2.851 | schematic |
-| Over-range detector trip point above the VRH pin, every sample | at least 0, at most 20 | mV | 6.9435 to 14.903 | 5.9835 to 14.064 | 8.6465 to 16.546 | 3.454 | schematic |
-| Largest voltage across an array capacitor at the end of each phase from F on, normal inputs | at most 1.85 | V | 1.7996 to 1.7996 | 1.7996 to 1.7997 | 1.7995 to 1.7995 | 0.05032 | extracted |
-| Transient peak across an array capacitor from F on, normal inputs, reported only | reported | V | 1.8168 to 1.8282 | 1.8173 to 1.8303 | 1.8137 to 1.8199 | – | extracted |
-| Converted code less the ideal code at 1.8052 V, fixed mismatch seeds | at least -12, at most 12 | LSB | – | – | -17 to -7 | -5 | extracted |
+| C0 of the unit gate capacitor, C(V) = C0 (1 + a1 V + a2 V^2) fitted over 1.0 to 1.8 V across it | reported | fF | 200.96 | 201.2 | 199.05 | – | configured |
+| First-order voltage coefficient a1 of the unit gate capacitor | reported | 1/V | 0.28807 | 0.28938 | 0.29709 | – | configured |
+| Second-order voltage coefficient a2 of the unit gate capacitor | reported | 1/V2 | -0.077848 | -0.078574 | -0.080013 | – | configured |
+| Current into the over-range detector's input at OUT = 2.2 V | at most 0.2 | nA | 0 | 0 | 0 | 0.2 | extracted |
+| Residue amplifier input-referred offset in the amplify configuration, OUT at VRM, every mismatch sample | reported | mV | -4.1003 to 2.2699 | -4.2805 to 2.4119 | -3.9062 to 2.0777 | – | extracted |
+| Residue error at the end of the 1 us amplify phase against OUT 10 us later, without the drift correction, reported only | reported | LSB | 0.0036138 | -0.0018244 | -0.21677 | – | extracted |
+| Offset sigma of the comparator at VRM + 100 mV, sized for the ninth digit | at most 8 | mV | 5.6881 | 5.6418 | 5.8415 | 2.159 | schematic |
+| Offset sigma of the comparator at VRM - 100 mV, sized for the ninth digit | at most 8 | mV | 5.0078 | 4.9616 | 5.1545 | 2.846 | schematic |
+| Over-range detector trip point above the VRH pin, every sample | at least 0, at most 20 | mV | 6.7334 to 15.183 | 5.7634 to 14.233 | 8.4464 to 16.886 | 3.114 | schematic |
+| Converted code less the ideal code at 1.8052 V, fixed mismatch seeds | at least -12, at most 12 | LSB | – | – | -9 to -3 | 3 | extracted |
+| Code of a 2.24 V input with fixed mismatch seeds, above VRH by more than the column's worst offset and under the 2.25 V input limit | at least 1022, at most 1022 |  | – | – | 1022 | 0 | extracted |
+| Largest voltage across an array capacitor at the end of each phase from F on, 2.24 V input, fixed mismatch seeds | at most 1.85 | V | – | – | 1.8397 to 1.8406 | 0.00939 | extracted |
 | Code of a 2.205 V input, above VRH by more than any offset of the column | at least 1022, at most 1022 |  | 1022 | 1022 | 1022 | 0 | extracted |
 | Code of a 1.3 V input, below VRL | at least 0, at most 0 |  | 0 | 0 | 0 | 0 | extracted |
 | Code at 1.8052 V after a 1.3 V input less the code at 1.8052 V after a 2.205 V input | at least -1, at most 1 | LSB | 0 | 0 | 0 | 1 | extracted |
-| Largest voltage across an array capacitor at the end of each phase from F on, over- and under-range inputs | at most 1.85 | V | 1.8243 | 1.8226 | 1.8262 | 0.02378 | extracted |
-| Transient peak across an array capacitor from F on, over- and under-range inputs, reported only | reported | V | 1.8364 | 1.8327 | 1.8424 | – | extracted |
-| Input-referred offset of the column, model fed by transistor benches, reported only | reported | mV | -10.03 to 18.885 | -11.568 to 20.556 | -8.4178 to 17.218 | – | model |
-| Largest \|DNL\| over every code, model fed by transistor benches, typical corner without mismatch | at most 0.5 | LSB | 0.03517 | – | – | 0.4648 | model |
+| Largest voltage across an array capacitor at the end of each phase from F on, over- and under-range inputs | at most 1.85 | V | 1.8245 | 1.8229 | 1.8262 | 0.02384 | extracted |
+| Transient peak across an array capacitor from F on, over- and under-range inputs, reported only | reported | V | 1.828 | 1.8258 | 1.8286 | – | extracted |
+| Largest voltage across an array capacitor at the end of each phase from F on, normal inputs | at most 1.85 | V | 1.7996 | 1.7997 | 1.7995 | 0.05034 | extracted |
+| Transient peak across an array capacitor from F on, normal inputs, reported only | reported | V | 1.8372 | 1.8416 | 1.8303 | – | extracted |
+| Input-referred offset of the column, model fed by transistor benches, reported only | reported | mV | -4.3685 to 3.9531 | -4.9484 to 4.2974 | -3.6806 to 3.5636 | – | model |
+| Largest \|DNL\| over every code, model fed by transistor benches, typical corner without mismatch and so without the oxide term | at most 0.5 | LSB | 0.038269 | – | – | 0.4617 | model |
+| C1a/C1b - 1 from the gate capacitors' oxide-thickness mismatch, drawn per unit from the kit's coefficient and the seed, not simulated, reported only | reported | % | -0.079151 to 0.078921 | -0.079151 to 0.078921 | -0.079151 to 0.078921 | – | model |
+| C1/C2 - 1 from the gate capacitors' oxide-thickness mismatch, drawn per unit from the kit's coefficient and the seed, not simulated, reported only | reported | % | -0.059552 to 0.054292 | -0.059552 to 0.054292 | -0.059552 to 0.054292 | – | model |
+| Largest \|DNL\| of the dnl row's runs without the drawn oxide term, capacitors as the extracted array simulates, reported only | reported | LSB | 0.036758 to 0.11384 | 0.041216 to 0.1123 | 0.035586 to 0.11569 | – | model |
 
-One row is unmet. convert_mc, three mismatch seeds of a whole conversion at 1.8052 V at ff, gives -7, -17 and -13 LSB against 12. The amplifier's offset reaches the input about twice, once in F and once through the amplify phases, and the column_offset row above gives the input-referred offset that results. The three attempts to bring it in are recorded in doc/attempts/. An imager that converts the reset and the signal level of each pixel and subtracts them (digital CDS) removes this offset, but the code of a single conversion carries it.
+The DNL rows include the gate capacitors' oxide-thickness mismatch, which the kit's continuous models leave out. model_dnl draws it per unit from the kit's reference coefficient, 3.443e-3 / sqrt(W L), seeded by the sample; it is not simulated. The oxide rows give the C1a/C1b and C1/C2 errors that those draws make, and dnl_no_oxide the DNL of the same runs without them.
 
-The drawn array on its own, signoff/boucla_capdac.toml, with DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction clean. The kit's mismatch models move only the threshold voltage, so the simulated ratio spread is small, and a real array's ratio error would come mostly from how it is drawn.
+The drawn array on its own, signoff/boucla_capdac.toml, with DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction clean. Because the kit's models leave out the oxide mismatch, these ratios show only what the drawing adds, with threshold mismatch seen through the C-V slope. A real array's ratio error comes mostly from the capacitors' own random mismatch, up to 0.079 % on C1a/C1b in the draws above.
 
 | Row | Limit | Unit | tt | ss | ff | Margin | From |
 |---|---|---|---|---|---|---|---|
-| C1a/C1b - 1 by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array; the kit's mismatch moves only the threshold voltage, so the spread comes mostly from the drawn array | at least -0.05, at most 0.05 | % | -0.0062789 to 0.0064757 | -0.0058801 to 0.0058807 | -0.0068837 to 0.0070812 | 0.04292 | layout |
-| C1/C2 - 1 (C1 = C1a + C1b) by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array; the kit's mismatch moves only the threshold voltage, so the spread comes mostly from the drawn array | at least -0.05, at most 0.05 | % | -0.0047507 to 0.0076022 | -0.0079381 to 0.0045084 | -0.0086206 to 0.0039587 | 0.04138 | layout |
+| C1a/C1b - 1 by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array: what the drawing adds. The capacitors' own random mismatch is not in the kit's models, and the error model carries it | at least -0.05, at most 0.05 | % | -0.0039643 to 0.0054511 | -0.0044533 to 0.0059379 | -0.0034785 to 0.0059632 | 0.04404 | layout |
+| C1/C2 - 1 (C1 = C1a + C1b) by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array: what the drawing adds. The capacitors' own random mismatch is not in the kit's models, and the error model carries it | at least -0.05, at most 0.05 | % | 0.0030089 to 0.0096993 | -0.0094798 to -0.0028001 | 0.0077484 to 0.014955 | 0.03505 | layout |
 
 ### Plots
 
-The plots were written by `python3 -m tools.plots /tmp/ci_clone2/build/signoff/boucla --name "CI run of fee1cae"` (what `make plots` runs, with the run named) from the run folder of the column's configuration in that CI run. Each names that folder in its title, with the kind of netlist its data come from.
+The plots were written by `python3 -m tools.plots /tmp/ci/build/signoff/boucla --name "CI run of 97a29da"` (what `make plots` runs, with the run named) from the run folder of the column's configuration in that CI run. Each names that folder in its title, with the kind of netlist its data come from.
 
 ![Loop gain and phase](boucla_loop.png)
 
@@ -268,4 +276,4 @@ DNL and INL against code from the error model, split beside non-split on the sam
 
 ![boucla_capdac layout](boucla_capdac_layout.png)
 
-The array is drawn as one column of ten units, from the bottom dummy, C2, C1a, C1b, C2, C2, C1b, C1a, C2 and dummy, in common centroid with mirrored gate routing. SUM and C1's source/drain line run on the left, shielded by VSS, and the gate lines on the right. The SUM switches sit below the units, and the eight level shifters with the transmission gates they drive sit above them. The picture is rendered from the GDS by the layout script.
+The array is drawn as one column of eighteen units of 5.4 um by 6 um, from the bottom dummy, C2, C1a, C1b, C2, C1b, C2, C2, C1a, then the mirror image C1a, C2, C2, C1b, C2, C1b, C1a, C2, and a dummy, in common centroid with mirrored gate routing, 17.9 um by 224.5 um. SUM and C1's source/drain line run on the left, shielded by VSS, and the gate lines on the right. The SUM switches sit below the units, and the eight level shifters with the transmission gates they drive sit above them. The picture is rendered from the GDS by the layout script.

@@ -52,4 +52,4 @@ The preset of OUT is its own signal, pre, released at clock 22 as F begins, whil
 
 In the clean-clone CI run of commit f1a69ac (extracted array, every other block on its schematic, no mismatch), overrange gave 1022 for 2.205 V and 0 for 1.3 V at tt, ss and ff, the same code for 1.8052 V after either, and at most 1.826 V across any array capacitor at the end of a phase from F on (transient peak 1.842 V, at ff). ovr_threshold held every one of 30 seeds between 5.98 and 16.55 mV, and the detector's input drew under 1e-8 nA at 2.2 V.
 
-The 2.205 V input of the overrange bench is only 5 mV above VRH, less than a column's offset, so the over-range case with mismatch has its own input. 2.24 V lies 40 mV above VRH and 10 mV under the 2.25 V limit. The amplifier's offset reaches the input about twice, and with the 192/2 pair, the 28/4 mirror and the 18/12 sinks amp_offset reads at most 4.3 mV over 30 seeds at every corner. The column's offset is about 2.1 times the amplifier's offset plus 0.9 mV of switch injection. model_dnl's nine converged seeds at ss gave that line within 0.06 mV with the 96/2 pair, and with the 192/2 pair it puts the column's offset at -5.3 to +4.6 mV over model_dnl's ten seeds and at -8.1 to +5.9 mV over all 30, an estimate and not a model_dnl run. One conversion a seed at ff, three seeds, gave 1022 every time, and at most 1.8411 V across an array capacitor, at the end of F (signoff sim of convert at vin = 2.24 V, schematic blocks with the extracted array). F carries the sampled input less VSUM, so that figure follows the input, and the later phases of the hold carry 1.799 V.
+The 2.205 V input of the overrange bench is only 5 mV above VRH, less than a column's offset, so the over-range case with mismatch has its own input. 2.24 V lies 40 mV above VRH and 10 mV under the 2.25 V limit. The amplifier's offset reaches the input about twice, and with the 192/2 pair, the 28/4 mirror and the 18/12 sinks amp_offset reads at most 4.3 mV over 30 seeds at every corner. The column's offset is about 2.1 times the amplifier's offset plus 0.9 mV of switch injection. model_dnl's nine converged seeds at ss gave that line within 0.06 mV with the 96/2 pair, and with the 192/2 pair it puts the column's offset at -5.3 to +4.6 mV over model_dnl's ten seeds and at -8.1 to +5.9 mV over all 30, an estimate and not a model_dnl run. One conversion a seed at ff, three seeds, gave 1022 every time, and at most 1.8411 V across an array capacitor, at the end of F (signoff sim of convert at vin = 2.24 V, schematic blocks with the extracted array). F carries the sampled input less VSUM, so that figure follows the input, and the later phases of the hold carry 1.799 V. In the CI run of 97a29da (clean clone, empty HOME), model_dnl's 30 seeds put the column's offset at -4.95 to +4.30 mV (model), and the three seeds at 2.24 V gave 1022 each with at most 1.8406 V (extracted array, schematic blocks).
