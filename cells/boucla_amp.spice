@@ -7,10 +7,11 @@
 * At 6 uA a side the 192/2 pair is in moderate inversion, gm/ID 17.5. Its
 * width is set by offset, not by gm. Its threshold mismatch (12 mV um, 0.6 mV a
 * device) is still about 40 % of the amplifier's offset variance, and at 96/2
-* the offset sigma would rise from 1.35 to 1.7 mV. The price is 150 fF more on
-* SUM than at 96/2, about 10 % of the feedback factor with today's array. Each
-* well is tied to the tail so that the pair sees no body effect at its 0.4 V
-* input.
+* the offset sigma would rise from 1.35 to 1.7 mV. The price is 151 fF more on
+* SUM than at 96/2 (sum_cap deck at tt: 1.378 against 1.227 pF), which lowers
+* the amplify phase's feedback factor C2/(C1 + C2 + C_SUM) by 2.8 %, from
+* 0.383 to 0.373. Each well is tied to the tail so that the pair sees no body
+* effect at its 0.4 V input.
 xtail tail vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xin1 foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xin2 foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58

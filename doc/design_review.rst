@@ -325,10 +325,10 @@ clone with an empty HOME), unless another run is named.
        sinks' comments corrected (doc/attempts/convert_mc_4.md). Digital CDS
        for what is left comes with the next piece of work.
      - amp_offset with 30 seeds at every corner: -4.28 to +2.41 mV. convert_mc
-       at ff, three seeds: -9 to -3 LSB against 12. column_offset from
-       model_dnl's 30 runs: -4.95 to +4.30 mV. overrange_mc_high and
+       at ff, three seeds: -9 to -3 LSB against 12. overrange_mc_high and
        overrange_mc_cap_voltage at 2.24 V, three seeds at ff: code 1022 and
-       1.8406 V at most.
+       1.8406 V at most (all extracted array, schematic blocks).
+       column_offset from model_dnl's 30 runs: -4.95 to +4.30 mV (model).
    * - G3
      - settle's drift was mostly ngspice's default gmin, 1e-12 S on each of
        about twenty junctions of the SUM island, about 8 pA. At ff the
@@ -340,8 +340,9 @@ clone with an empty HOME), unless another run is named.
        leakage of the units' source and drain junctions to the substrate, half
        on SUM and half on sd1 (doc/failures.md). settle keeps its
        drift-corrected row and prints the uncorrected error beside it.
-     - settle at tt, ss and ff: 0.0021, -0.0009 and 0.0036 LSB corrected, and
-       the stretch row settle_uncorrected: 0.0036, -0.0018 and -0.217 LSB.
+     - settle at tt, ss and ff (extracted array, schematic amplifier): 0.0021,
+       -0.0009 and 0.0036 LSB corrected, and the stretch row
+       settle_uncorrected: 0.0036, -0.0018 and -0.217 LSB.
        The model's drift term comes from its step deck at the same gmin.
    * - G4
      - cap_ratio could not fail with the models that signoff uses: their
@@ -356,14 +357,16 @@ clone with an empty HOME), unless another run is named.
        errors it gives. The array went to 16 units of 5.4 x 6 (C1a = C1b = 4,
        C2 = 8, 1 pF and 2 pF), common centroid between dummies, 17.9 um by
        224.5 um in the 20 um pitch (4019 um2, 1.64 times the old area). Its
-       cost: phase margin 71.1 deg at ff, settle 0.0036 LSB, power 0.160 mW at
-       tt, noise down to 0.115 mV.
-     - dnl and dnl_stretch with the oxide term, 10 seeds at every corner:
-       0.168 LSB at worst (ff), 0.116 without it (dnl_no_oxide). The oxide
+       cost, with the re-sized amplifier: phase margin 71.1 deg at ff against
+       76.8 before, settle 0.0036 LSB, power 0.160 mW at tt against 0.147
+       (extracted array); noise fell to 0.115 mV (schematic).
+       The figures before are those of the CI run of fee1cae.
+     - dnl and dnl_stretch with the oxide term, 10 seeds at every corner
+       (model): 0.168 LSB at worst (ff), 0.116 without it (dnl_no_oxide). The oxide
        draws give -0.079 to +0.079 % on C1a/C1b and -0.060 to +0.054 % on
        C1/C2. The model's tests of the oxide term (tests/test_model.py).
-       cap_ratio on the redrawn, extracted array, 10 seeds at every corner:
-       0.015 % at most against 0.05 %, with DRC and LVS clean
+       cap_ratio on the redrawn array's extracted layout, 10 seeds at every
+       corner: 0.015 % at most against 0.05 %, with DRC and LVS clean
        (boucla_capdac.toml, SIGNOFF PASS).
    * - G5
      - The comparators' trip points were measured on separate inputs, but in
@@ -375,8 +378,9 @@ clone with an empty HOME), unless another run is named.
        both trip points in one transient, after one strobe that warms the
        latches up.
      - model_dnl (31 runs) and agree (one a corner) read their trip points
-       from it; agree's model codes are within 1 LSB of the transistors' at
-       all eighteen inputs.
+       from it (schematic comparators and amplifier, extracted array); agree's
+       model codes are within 1 LSB of the transistors' at all eighteen
+       inputs (model against extracted array).
    * - V2
      - Digital CDS doubles the uncorrelated noise power, so a single
        conversion at 0.185 mV would give 0.26 mV against 0.23 mV.

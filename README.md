@@ -68,7 +68,7 @@ signoff/boucla.toml ended in SIGNOFF PASS, with every row met at every corner an
 | C1/C2 - 1 from the gate capacitors' oxide-thickness mismatch, drawn per unit from the kit's coefficient and the seed, not simulated, reported only | reported | % | -0.059552 to 0.054292 | -0.059552 to 0.054292 | -0.059552 to 0.054292 | model |
 | Largest \|DNL\| of the dnl row's runs without the drawn oxide term, capacitors as the extracted array simulates, reported only | reported | LSB | 0.036758 to 0.11384 | 0.041216 to 0.1123 | 0.035586 to 0.11569 | model |
 
-signoff/boucla_capdac.toml, the drawn array on its own, ended in SIGNOFF PASS: DRC with the kit's KLayout deck and with Magic's full rules, LVS, extraction, the planted layout fault (capdac_c1b_unit_typed_c2, caught by LVS), and these rows at 10 seeds. The kit's continuous models leave out the oxide-thickness mismatch of MOS devices, so these ratios show only what the drawing adds (and threshold mismatch seen through the C-V slope). A real array's ratio error comes mostly from the capacitors' own random mismatch, which model_dnl draws per unit from the kit's coefficient (rows oxide_c1a_c1b and oxide_c1_c2 above: up to 0.079 % and 0.060 %, against at most 0.015 % here).
+signoff/boucla_capdac.toml, the drawn array on its own, ended in SIGNOFF PASS: DRC with the kit's KLayout deck and with Magic's full rules, LVS, extraction, the planted layout fault (capdac_c1b_unit_typed_c2, caught by LVS), and these rows at 10 seeds. The kit's continuous models leave out the oxide-thickness mismatch of MOS devices, so these ratios show only what the drawing adds (and threshold mismatch seen through the C-V slope). A real array's ratio error comes mostly from the capacitors' own random mismatch, which model_dnl draws per unit from the kit's coefficient (rows oxide_c1a_c1b and oxide_c1_c2 above, from the model: up to 0.079 % and 0.060 %, against at most 0.015 % here on the extracted layout).
 
 | Row | Limit | Unit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
