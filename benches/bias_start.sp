@@ -10,9 +10,9 @@ vvsum vsum_source vss 0.4
 rvsum vsum_source vsum 100
 vvrh vrh_source vss 2.2
 rvrh vrh_source vrh 100
-xbias avdd vss vbp vbpc vbnc vbn boucla_bias
+xbias avdd vss avdd vss vbp vbpc vbnc vbn boucla_bias
 xamp avdd vss vsum vsum out vbp vbpc vbnc vbn boucla_amp
-xovr avdd dvdd vss out vrh vbn over boucla_ovr
+xovr avdd dvdd vss avdd vss out vrh vbn over boucla_ovr
 xload over vss vss dvdd dvdd over_load sky130_fd_sc_hd__buf_1
 cw_bias vbp vss 5f
 cw_biasc vbpc vss 5f

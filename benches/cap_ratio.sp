@@ -61,7 +61,7 @@ xbpre off_in 0 0 dvdd dvdd pre sky130_fd_sc_hd__buf_2
 xbs1v off_in 0 0 dvdd dvdd s1v sky130_fd_sc_hd__buf_2
 xbrst off_in 0 0 dvdd dvdd rst sky130_fd_sc_hd__buf_2
 
-xdut avdd dvdd 0 vin vrh vrl vsum sum out smp fb s1o s1s s1v rst pre ahi alo bhi blo boucla_capdac
+xdut avdd dvdd 0 0 vin vrh vrl vsum sum out smp fb s1o s1s s1v rst pre ahi alo bhi blo boucla_capdac
 
 * ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
 * and sd1 would draw about 8 pA, as much as their real leakage at ff.

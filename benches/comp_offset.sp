@@ -16,7 +16,7 @@ vvrh vrh_source 0 2.2
 rvrh vrh_source vrh 100
 vvrl vrl_source 0 1.4
 rvrl vrl_source vrl 100
-xladder vrh vrl vrch vrcl 0 boucla_ladder
+xladder vrh vrl vrch vrcl avdd 0 0 boucla_ladder
 
 * inputs
 * Each input is a fixed level plus a step source that the search below alters. The 2 kohm
@@ -36,8 +36,8 @@ vstrobe strobe_source 0 pulse(0 {vddd} 10n 1n 1n 49n 200n)
 rstrobe strobe_source strobe 50
 
 * comparators
-xhigh avdd dvdd 0 in_high vrch strobe out_high boucla_comp
-xlow avdd dvdd 0 in_low vrcl strobe out_low boucla_comp
+xhigh avdd dvdd 0 0 in_high vrch strobe out_high boucla_comp
+xlow avdd dvdd 0 0 in_low vrcl strobe out_low boucla_comp
 
 * controller inputs
 * about 40 um of metal 1 to each controller input

@@ -27,9 +27,11 @@ vrst_n rst_n_source 0 pwl(0 0 200n 0 201n {vddd})
 rrst_n rst_n_source rst_n 50
 vstart start_source 0 {vddd}
 rstart start_source start 50
+ven en_source 0 {vddd}
+ren en_source en 50
 
 * Column and controller
-xadc avdd dvdd 0 vin vrh vrl vsum smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe comp_hi comp_lo comp_ov
+xadc avdd dvdd 0 vin vrh vrl vsum en smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe comp_hi comp_lo comp_ov
 + boucla_adc
 xctrl dvdd 0 clk rst_n start comp_hi comp_lo comp_ov smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid boucla_ctrl_cosim

@@ -16,7 +16,7 @@ rvsum vsum_source vsum 100
 * The comparators are left off OUT. With strobe low their latch holds on
 * nfet_g5v0d10v5 devices whose noise reads negative, and their input gates,
 * a few fF against about 4 pF, could only lower the noise.
-xbias avdd 0 vbp vbpc vbnc vbn boucla_bias
+xbias avdd 0 avdd 0 vbp vbpc vbnc vbn boucla_bias
 xamp avdd 0 vsum sum out vbp vbpc vbnc vbn boucla_amp
 
 * capacitors: array units, C2 eight, C1a four, C1b four

@@ -6,7 +6,7 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vddd}
 
 * bias, loaded by the amplifier it feeds
-xbias avdd 0 vbp vbpc vbnc vbn boucla_bias
+xbias avdd 0 avdd 0 vbp vbpc vbnc vbn boucla_bias
 xamp avdd 0 vsum vsum amp_out vbp vbpc vbnc vbn boucla_amp
 vvsum vsum_source 0 0.4
 rvsum vsum_source vsum 100
@@ -20,7 +20,7 @@ vvrh vrh_source 0 2.2
 rvrh vrh_source vrh 100
 vvrl vrl_source 0 1.4
 rvrl vrl_source vrl 100
-xladder vrh vrl vrch vrcl 0 boucla_ladder
+xladder vrh vrl vrch vrcl avdd 0 0 boucla_ladder
 
 * input, a step around VRH through the 2 kohm that stands in for the amplifier's output
 vin_step in_source 0 2.2
@@ -28,7 +28,7 @@ rin in_source in_ovr 2k
 cin in_ovr 0 1p
 
 * detector, loaded by a controller input through about 40 um of metal 1
-xovr avdd dvdd 0 in_ovr vrh vbn out_ovr boucla_ovr
+xovr avdd dvdd 0 avdd 0 in_ovr vrh vbn out_ovr boucla_ovr
 cw_out out_ovr 0 5f
 xload out_ovr 0 0 dvdd dvdd load sky130_fd_sc_hd__buf_2
 

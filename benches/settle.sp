@@ -25,7 +25,7 @@ rvrl vrl_source vrl 100
 vvsum vsum_source vss 0.4
 rvsum vsum_source vsum 100
 
-xadc avdd dvdd vss vin vrh vrl vsum smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe
+xadc avdd dvdd vss vin vrh vrl vsum en smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe
 + comp_hi comp_lo comp_ov boucla_adc
 
 * Control drivers, as the controller's buffers
@@ -39,6 +39,7 @@ vs1v s1v_in vss 0
 vhi hi_in vss pwl(0 0 {t_dac} 0 {t_dac+1n} {dhi*vddd})
 vlo lo_in vss pwl(0 0 {t_dac} 0 {t_dac+1n} {dlo*vddd})
 vstrobe strobe_in vss 0
+ven en_in vss {vddd}
 xbrst rst_in vss vss dvdd dvdd rst sky130_fd_sc_hd__buf_2
 xbpre pre_in vss vss dvdd dvdd pre sky130_fd_sc_hd__buf_2
 xbsmp smp_in vss vss dvdd dvdd smp sky130_fd_sc_hd__buf_2
@@ -51,6 +52,7 @@ xbbhi hi_in vss vss dvdd dvdd bhi sky130_fd_sc_hd__buf_2
 xbalo lo_in vss vss dvdd dvdd alo sky130_fd_sc_hd__buf_2
 xbblo lo_in vss vss dvdd dvdd blo sky130_fd_sc_hd__buf_2
 xbstrobe strobe_in vss vss dvdd dvdd strobe sky130_fd_sc_hd__buf_2
+xben en_in vss vss dvdd dvdd en sky130_fd_sc_hd__buf_2
 .ends settle_case
 
 * Supplies

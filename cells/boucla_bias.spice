@@ -1,6 +1,6 @@
 * Boucla residue amplifier bias: beta multiplier and wide-swing cascode gates
 
-.subckt boucla_bias avdd vss vbp vbpc vbnc vbn
+.subckt boucla_bias avdd vss run runb vbp vbpc vbnc vbn
 
 * beta multiplier core
 * 3 uA a branch at tt. xp1 and xp2 run gm/ID 6.8 (L=4 table: 0.37 uA/um).

@@ -1,5 +1,5 @@
 * boucla_capdac: split MOS-capacitor array with its switches and level shifters
-.subckt boucla_capdac avdd dvdd vss vin vrh vrl vsum sum out smp fb s1o s1s s1v rst pre ahi alo bhi blo
+.subckt boucla_capdac avdd dvdd vss hold vin vrh vrl vsum sum out smp fb s1o s1s s1v rst pre ahi alo bhi blo
 
 * Capacitor units, in drawn order from the bottom
 * Unit nfet_01v8 W=5.4 L=6, 243 fF at 1.0 V and 254 fF at 1.8 V across (cv bench,
@@ -41,14 +41,14 @@ xs1v sd1 s1v vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xrst_sum sum rst vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Level shifters for the gate-side transmission gates
-xls_smp avdd dvdd vss smp smp_n smp_p boucla_lvlshift
-xls_fb avdd dvdd vss fb fb_n fb_p boucla_lvlshift
-xls_s1o avdd dvdd vss s1o s1o_n s1o_p boucla_lvlshift
-xls_pre avdd dvdd vss pre pre_n pre_p boucla_lvlshift
-xls_ahi avdd dvdd vss ahi ahi_n ahi_p boucla_lvlshift
-xls_alo avdd dvdd vss alo alo_n alo_p boucla_lvlshift
-xls_bhi avdd dvdd vss bhi bhi_n bhi_p boucla_lvlshift
-xls_blo avdd dvdd vss blo blo_n blo_p boucla_lvlshift
+xls_smp avdd dvdd vss hold smp smp_n smp_p boucla_lvlshift
+xls_fb avdd dvdd vss hold fb fb_n fb_p boucla_lvlshift
+xls_s1o avdd dvdd vss hold s1o s1o_n s1o_p boucla_lvlshift
+xls_pre avdd dvdd vss hold pre pre_n pre_p boucla_lvlshift
+xls_ahi avdd dvdd vss hold ahi ahi_n ahi_p boucla_lvlshift
+xls_alo avdd dvdd vss hold alo alo_n alo_p boucla_lvlshift
+xls_bhi avdd dvdd vss hold bhi bhi_n bhi_p boucla_lvlshift
+xls_blo avdd dvdd vss hold blo blo_n blo_p boucla_lvlshift
 
 * Input sampling, smp
 * W=4 L=0.5 halves: 5.7 kOhm worst (1.8 V, ss, 3.0 V, 0 C), 11 ns on C2's 2 pF

@@ -1,9 +1,9 @@
 * Boucla double-tail dynamic comparator with a DVDD output latch
 
-.subckt boucla_comp avdd dvdd vss inp inn strobe out
+.subckt boucla_comp avdd dvdd vss hold inp inn strobe out
 
 * strobe to AVDD
-xshift avdd dvdd vss strobe clk clkb boucla_lvlshift
+xshift avdd dvdd vss hold strobe clk clkb boucla_lvlshift
 
 * first stage
 * The pair carries about 6 uA a side while fn and fp fall, with its sources near 0.62 V

@@ -1,6 +1,6 @@
 * Boucla comparator reference ladder, VRH to VRL in eight equal steps
 
-.subckt boucla_ladder vrh vrl vrch vrcl vss
+.subckt boucla_ladder vrh vrl vrch vrcl avdd vss runb
 
 * eight 25 kohm segments
 * 200 kohm in all gives 4 uA across 0.8 V. Each segment is one w=1 l=76 strip

@@ -1,6 +1,6 @@
 * Boucla DVDD to AVDD level shifter, cross-coupled, with buffered true and complement outputs
 
-.subckt boucla_lvlshift avdd dvdd vss in out outb
+.subckt boucla_lvlshift avdd dvdd vss hold in out outb
 
 * input inverter on DVDD
 * L = 0.35 rather than 0.15 cuts the DVDD leakage at ff and 70 C from about 50 nA to 5 pA.
@@ -14,6 +14,12 @@ xpdn nodeb in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=
 xpdp node inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpun nodeb node avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpup node nodeb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* open while DVDD is absent
+* hold comes from boucla_power and is high only while DVDD is missing, when in and
+* inb are both low and nothing else decides the latch. Pulling node low gives
+* out low and outb high, the open switch.
+xhold node hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output buffers on AVDD
 * sized for about 100 fF of switch gates and wire each

@@ -1,6 +1,6 @@
 * Boucla over-range detector: OUT against VRH with a built-in offset, static
 
-.subckt boucla_ovr avdd dvdd vss inp inn vbn out
+.subckt boucla_ovr avdd dvdd vss run runb inp inn vbn out
 
 * tail
 * vbn is the amplifier's sink bias. W=2.7 at the bias diode's L of 12, against

@@ -25,7 +25,7 @@ rvsum vsum_source vsum 100
 vvin vin_source 0 1.8
 rvin vin_source vin 2k
 
-xadc avdd dvdd 0 vin vrh vrl vsum smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe
+xadc avdd dvdd 0 vin vrh vrl vsum en smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe
 + comp_hi comp_lo comp_ov boucla_adc
 xload_hi comp_hi 0 0 dvdd dvdd load_hi sky130_fd_sc_hd__buf_1
 xload_lo comp_lo 0 0 dvdd dvdd load_lo sky130_fd_sc_hd__buf_1
@@ -66,6 +66,8 @@ xbalo alo_in 0 0 dvdd dvdd alo sky130_fd_sc_hd__buf_2
 xbbhi bhi_in 0 0 dvdd dvdd bhi sky130_fd_sc_hd__buf_2
 xbblo blo_in 0 0 dvdd dvdd blo sky130_fd_sc_hd__buf_2
 xbstrobe strobe_in 0 0 dvdd dvdd strobe sky130_fd_sc_hd__buf_2
+ven en_in 0 {vddd}
+xben en_in 0 0 dvdd dvdd en sky130_fd_sc_hd__buf_2
 
 * OUT drifts by up to 0.13 mV over the last 4 us at ff, from the junction
 * leakage on SUM and sd1, which needs reltol 1e-5 to be read above numerical

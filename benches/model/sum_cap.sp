@@ -40,9 +40,9 @@ xbfb on_in 0 0 dvdd dvdd fb sky130_fd_sc_hd__buf_2
 xbs1s on_in 0 0 dvdd dvdd s1s sky130_fd_sc_hd__buf_2
 xboff off_in 0 0 dvdd dvdd off sky130_fd_sc_hd__buf_2
 
-xbias avdd 0 vbp vbpc vbnc vbn boucla_bias
+xbias avdd 0 avdd 0 vbp vbpc vbnc vbn boucla_bias
 xamp avdd 0 vsum sum out vbp vbpc vbnc vbn boucla_amp
-xdac avdd dvdd 0 vin vrh vrl vsum sum out off fb off s1s off off off ahi off off blo boucla_capdac
+xdac avdd dvdd 0 0 vin vrh vrl vsum sum out off fb off s1s off off off ahi off off blo boucla_capdac
 
 * ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
 * and sd1 would draw about 8 pA, as much as their real leakage at ff.

@@ -30,7 +30,7 @@ rvin vin_source vin 2k
 * Hold phase, C2 and C1 on OUT and sd1 floating
 * The static controls come from sources through 50 ohm, as in amp_dc, and the
 * strobe through the controller's output buffer.
-xadc avdd dvdd vss vin vrh vrl vsum off on on off off off off off off off off strobe
+xadc avdd dvdd vss vin vrh vrl vsum on off on on off off off off off off off off strobe
 + comp_hi comp_lo comp_ov boucla_adc
 von on_source vss {vddd}
 ron on_source on 50
