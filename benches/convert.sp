@@ -1,7 +1,7 @@
 One conversion of vin by the column and its controller
 * The controller runs in Icarus through d_cosim. start is high from the
-* beginning, so the conversion begins at the first clock after reset and
-* valid marks its end. Only the code bits and supply currents are saved.
+* beginning, so the conversion begins as soon as the controller has woken the
+* column after reset, and valid marks its end. Only the code bits and supply currents are saved.
 .param vdd=3.3 vddd=1.8 vin=1.8
 .param vrh_level=2.2 vrl_level=1.4 vsum_level=0.4
 .include ../cells/boucla_adc.spice
@@ -27,16 +27,18 @@ vrst_n rst_n_source 0 pwl(0 0 200n 0 201n {vddd})
 rrst_n rst_n_source rst_n 50
 vstart start_source 0 {vddd}
 rstart start_source start 50
-ven en_source 0 {vddd}
-ren en_source en 50
+vcds cds_source 0 0
+rcds cds_source cds 50
+vpd pd_source 0 0
+rpd pd_source pd 50
 
 * Column and controller
 xadc avdd dvdd 0 vin vrh vrl vsum en smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe comp_hi comp_lo comp_ov
 + boucla_adc
-xctrl dvdd 0 clk rst_n start comp_hi comp_lo comp_ov smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid boucla_ctrl_cosim
+xctrl dvdd 0 clk rst_n start cds pd comp_hi comp_lo comp_ov smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe en sig
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 valid boucla_ctrl_cosim
 
-.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
 .save i(vavdd) i(vvrh) i(vvrl) i(vvsum)
 .save v(xadc.out) v(xadc.sum) v(xadc.xdac.sd1) v(xadc.xdac.ga) v(xadc.xdac.gb) v(xadc.xdac.g2)
 .save v(smp) v(fb) v(s1s) v(strobe)
@@ -63,7 +65,10 @@ quit
 
 * Average supply currents over the conversion
 * It runs from the first rising clock after reset, 385 clocks.
-.param t_begin=225n t_end={225n + 385*50n} t_read={t_end + 100n}
+* The first rising clock after reset is at 225 ns, and the controller then holds
+* the array parked for its wake count and open for one clock.
+.param wake_clocks=40
+.param t_begin={225n + (wake_clocks + 1)*50n} t_end={t_begin + 385*50n} t_read={t_end + 100n}
 .meas tran i_avdd avg i(vavdd) from={t_begin} to={t_end}
 .meas tran i_vrh avg i(vvrh) from={t_begin} to={t_end}
 .meas tran i_vrl avg i(vvrl) from={t_begin} to={t_end}
@@ -84,6 +89,7 @@ quit
 .meas tran bit7 find v(code7) at={t_read}
 .meas tran bit8 find v(code8) at={t_read}
 .meas tran bit9 find v(code9) at={t_read}
+.meas tran bit10 find v(code10) at={t_read}
 
 * Levels for the post script
 .meas tran vin_v param='vin'

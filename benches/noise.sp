@@ -93,12 +93,37 @@ let highest = maximum(onoise_spectrum)
 set spectrum_plot = $curplot
 setplot noise2
 let amp_out = onoise_total
+set amp_plot = $curplot
+
+* Slow noise at OUT for CDS
+* Below 50 kHz the noise moves little within one conversion, so it reaches the
+* input like an offset, with a power weight of (1 - 2^-8)^2. The two conversions
+* of a CDS pair sample the same phases 385 clocks apart, which passes a frequency f
+* with a power gain of 4 sin^2(pi f T), so the offset and most of the noise below
+* about 8 kHz cancel.
+noise v(out) vvsum dec 20 1 50k
+setplot noise3
+let slow_f = real(frequency)
+let slow_gain = 4 * sin(pi * slow_f * 385 * 50n)^2
+let slow_density = onoise_spectrum^2 * slow_gain
+let slow_points = length(slow_f)
+let slow_var = 0
+let k = 1
+while k < slow_points
+  let slow_var = slow_var + 0.5 * (slow_density[k] + slow_density[k - 1]) * (slow_f[k] - slow_f[k - 1])
+  let k = k + 1
+end
+let slow_lowest = minimum(onoise_spectrum)
+set slow_plot = $curplot
+setplot $amp_plot
 
 let tk = {$op_plot}.v(kelvin)
 let out_dc = {$op_plot}.v(out)
 let c_unit = {$ac_plot}.c_unit
 let lowest = {$spectrum_plot}.lowest
 let highest = {$spectrum_plot}.highest
+let slow_var = {$slow_plot}.slow_var
+let slow_lowest = {$slow_plot}.slow_lowest
 
 * Referred to the input: kT/(C1 + C2) of phase S with weight 1, and in every
 * cycle k = 1..8, kT/C1 + kT/C2 and the amplifier's noise at OUT, held in
@@ -111,6 +136,15 @@ let sample_var = boltzmann * tk / (c1 + c2)
 let cycle_ktc_var = weight * boltzmann * tk * (1 / c1 + 1 / c2)
 let amp_var = weight * amp_out^2
 let total = sqrt(sample_var + cycle_ktc_var + amp_var)
+
+* CDS: the reset and signal conversions draw their kT/C and white amplifier
+* noise independently, so those add in power. The column's offset, the pixel's
+* reset noise and the slow noise that the pair's difference takes out are not
+* counted; what the difference leaves of the slow noise is.
+let slow_weight = (1 - 2^(-8))^2
+let cds_var = 2 * (sample_var + cycle_ktc_var + amp_var) + slow_weight * slow_var
+let cds_mv = sqrt(cds_var) * 1e3
+let cds_slow_mv = sqrt(slow_weight * slow_var) * 1e3
 
 let c_unit_ff = c_unit * 1e15
 let amp_out_uv = amp_out * 1e6
@@ -137,8 +171,13 @@ if lowest > 0
     end
   end
 end
+if slow_lowest le 0
+  let ok = 0
+end
 if ok = 1
   echo "vn_in_mv = $&total_mv"
+  echo "vn_cds_slow_mv = $&cds_slow_mv"
+  echo "vn_cds_mv = $&cds_mv"
 else
   echo "noise density out of range: lowest $&lowest, highest $&highest V/rtHz"
 end

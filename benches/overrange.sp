@@ -6,7 +6,10 @@ Four conversions across the over-range limit, back to back
 .param vdd=3.3 vddd=1.8
 .param vrh_level=2.2 vrl_level=1.4 vsum_level=0.4
 .param vin_over=2.205 vin_mid=1.8052 vin_under=1.3
-.param t_begin=225n t_clock=50n t_conversion={385*t_clock}
+* The first conversion begins once the controller has woken the column after
+* reset: the first rising clock at 225 ns, the wake count and one open clock.
+.param wake_clocks=40
+.param t_clock=50n t_begin={225n + (wake_clocks + 1)*t_clock} t_conversion={385*t_clock}
 .param t_change={t_begin + 200*t_clock}
 .include ../cells/boucla_adc.spice
 .include ctrl_cosim.inc
@@ -33,16 +36,18 @@ vrst_n rst_n_source 0 pwl(0 0 200n 0 201n {vddd})
 rrst_n rst_n_source rst_n 50
 vstart start_source 0 {vddd}
 rstart start_source start 50
-ven en_source 0 {vddd}
-ren en_source en 50
+vcds cds_source 0 0
+rcds cds_source cds 50
+vpd pd_source 0 0
+rpd pd_source pd 50
 
 * Column and controller
 xadc avdd dvdd 0 vin vrh vrl vsum en smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe comp_hi comp_lo comp_ov
 + boucla_adc
-xctrl dvdd 0 clk rst_n start comp_hi comp_lo comp_ov smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid boucla_ctrl_cosim
+xctrl dvdd 0 clk rst_n start cds pd comp_hi comp_lo comp_ov smp fb s1o s1s s1v rst pre ahi alo bhi blo strobe en sig
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 valid boucla_ctrl_cosim
 
-.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
 .save v(xadc.out) v(xadc.sum) v(xadc.xdac.sd1) v(xadc.xdac.ga) v(xadc.xdac.gb) v(xadc.xdac.g2)
 .save v(smp) v(fb) v(s1s) v(strobe)
 * Looser than the configuration's 1e-4, because the conversions are most of CI's

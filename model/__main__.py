@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from model.column import ModelError, convert
+from model.column import ModelError, convert, convert_cds
 from model.linearity import LEVELS, evaluate
 from model.noise import input_noise
 from model.params import ParameterError, load_params
@@ -25,6 +25,18 @@ def parse_inputs(text):
     if not values:
         raise ModelError("--convert has no input")
     return np.array(values)
+
+
+def parse_pairs(text):
+    """RESET:SIGNAL pairs separated by commas, as two arrays."""
+    try:
+        pairs = [[float(level) for level in item.split(":")] for item in text.split(",")]
+    except ValueError:
+        raise ModelError(f"--cds {text!r} is not a list of RESET:SIGNAL pairs") from None
+    if not pairs or any(len(pair) != 2 for pair in pairs):
+        raise ModelError(f"--cds {text!r} is not a list of RESET:SIGNAL pairs")
+    reset, signal = np.array(pairs).T
+    return reset, signal
 
 
 def write_linearity(path, evaluation):
@@ -54,6 +66,7 @@ def summary(evaluation, noise):
 def report(args):
     params = load_params(args.params)
     codes = convert(parse_inputs(args.convert), params) if args.convert is not None else None
+    results = convert_cds(*parse_pairs(args.cds), params) if args.cds is not None else None
     evaluation = evaluate(params)
     noise = input_noise(params)
 
@@ -62,6 +75,9 @@ def report(args):
     if codes is not None:
         for index, code in enumerate(codes):
             print(f"code_{index} = {int(code)}")
+    if results is not None:
+        for index, result in enumerate(results):
+            print(f"cds_{index} = {int(result)}")
     if args.linearity:
         write_linearity(args.linearity, evaluation)
 
@@ -72,6 +88,8 @@ def main(argv=None):
     parser.add_argument("--linearity", metavar="FILE.csv", help="write DNL and INL of every code")
     parser.add_argument("--convert", metavar="V1,V2,...",
                         help="also print the split DAC's code of each input")
+    parser.add_argument("--cds", metavar="R1:S1,R2:S2,...",
+                        help="also print the CDS result, reset code less signal code, of each pair")
     args = parser.parse_args(argv)
     try:
         report(args)

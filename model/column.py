@@ -279,6 +279,19 @@ def convert(vin, params, split=True, rng=None):
     return run(vin, params, split, rng).code.reshape(shape)
 
 
+def convert_cds(reset, signal, params, split=True, rng=None):
+    """Digital CDS: the reset level's code less the signal level's, two conversions for each pair.
+
+    The result runs from -1022 to +1022, as the controller's two's-complement
+    output does. With a numpy Generator as rng each conversion draws its own
+    noise, so the uncorrelated parts add in power.
+    """
+    reset, signal = np.asarray(reset, dtype=float), np.asarray(signal, dtype=float)
+    if reset.shape != signal.shape:
+        raise ModelError(f"{reset.size} reset levels against {signal.size} signal levels")
+    return convert(reset, params, split, rng) - convert(signal, params, split, rng)
+
+
 def reference_charges(params, split=True):
     """Gate charge of C1 in C at D = 0, 1 and 2, with SUM at vsum: what each reference setting draws."""
     params = load_params(params)

@@ -9,29 +9,31 @@
 // | 0   | clk      | smp        |
 // | 1   | rst_n    | fb         |
 // | 2   | start    | s1o        |
-// | 3   | comp_hi  | s1s        |
-// | 4   | comp_lo  | s1v        |
-// | 5   | comp_ov  | rst        |
-// | 6   |          | pre        |
-// | 7   |          | ahi        |
+// | 3   | cds      | s1s        |
+// | 4   | pd       | s1v        |
+// | 5   | comp_hi  | rst        |
+// | 6   | comp_lo  | pre        |
+// | 7   | comp_ov  | ahi        |
 // | 8   |          | alo        |
 // | 9   |          | bhi        |
 // | 10  |          | blo        |
 // | 11  |          | strobe     |
-// | 12  |          | code[0]    |
+// | 12  |          | en         |
+// | 13  |          | sig        |
+// | 14  |          | code[0]    |
 // | ... |          | ...        |
-// | 21  |          | code[9]    |
-// | 22  |          | valid      |
+// | 24  |          | code[10]   |
+// | 25  |          | valid      |
 
 `timescale 1ns / 1ps
 
 module boucla_ctrl_cosim (
-    input  wire [0:5]  inputs,
-    output wire [0:22] outputs
+    input  wire [0:7]  inputs,
+    output wire [0:25] outputs
 );
 
-    wire [9:0] code;
-    wire [0:22] settled;
+    wire [10:0] code;
+    wire [0:25] settled;
 
     // d_cosim keeps its own copy of the last value sent on each output and
     // never initialises it, so a first change that matches the stale copy is
@@ -51,9 +53,11 @@ module boucla_ctrl_cosim (
         .clk(inputs[0]),
         .rst_n(inputs[1]),
         .start(inputs[2]),
-        .comp_hi(inputs[3]),
-        .comp_lo(inputs[4]),
-        .comp_ov(inputs[5]),
+        .cds(inputs[3]),
+        .pd(inputs[4]),
+        .comp_hi(inputs[5]),
+        .comp_lo(inputs[6]),
+        .comp_ov(inputs[7]),
         .smp(settled[0]),
         .fb(settled[1]),
         .s1o(settled[2]),
@@ -66,11 +70,13 @@ module boucla_ctrl_cosim (
         .bhi(settled[9]),
         .blo(settled[10]),
         .strobe(settled[11]),
+        .en(settled[12]),
+        .sig(settled[13]),
         .code(code),
-        .valid(settled[22])
+        .valid(settled[25])
     );
 
-    assign settled[12:21] = {code[0], code[1], code[2], code[3], code[4],
-                              code[5], code[6], code[7], code[8], code[9]};
+    assign settled[14:24] = {code[0], code[1], code[2], code[3], code[4], code[5],
+                             code[6], code[7], code[8], code[9], code[10]};
 
 endmodule

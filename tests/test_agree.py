@@ -4,6 +4,7 @@ import pytest
 
 from model import convert
 from tests.test_blockdecks import IDEAL
+from tests.test_model import IDEAL as BARE
 from tests.test_capstress import LATE_IN_H, conversion as made_up_conversion, write
 from tools import agree, blockdecks
 from tools.codes import ideal_code
@@ -60,6 +61,18 @@ def test_no_conversion_gives_no_figure():
         agree.summary([])
 
 
+# The model's CDS result beside the cds bench
+
+def test_cds_swing_of_an_ideal_column():
+    assert agree.cds_swing(BARE) == (896, 0)
+    assert agree.cds_swing(BARE, reset=1.45, signal=2.15) == (-896, 0)
+
+
+def test_cds_swing_keeps_the_bow():
+    result, error = agree.cds_swing(dict(BARE, a1=0.3, a2=-0.08, c_sum=400e-15))
+    assert error == result - 896 and error != 0
+
+
 # One conversion, with ngspice stood in for
 
 def bench_copy(tmp_path):
@@ -75,7 +88,7 @@ def bench_copy(tmp_path):
 
 
 def conversion_log(code, valid=1.8):
-    lines = [f"bit{bit} = {1.8 if code >> bit & 1 else 0.0}" for bit in range(10)]
+    lines = [f"bit{bit} = {1.8 if code >> bit & 1 else 0.0}" for bit in range(11)]
     return "\n".join(lines + [f"valid_level = {valid}", "vddd_v = 1.8"]) + "\n"
 
 

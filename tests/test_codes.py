@@ -43,7 +43,7 @@ def test_power_counts_sourced_current_as_positive():
 
 
 def log_text(code, vin=1.8, valid=True):
-    lines = [f"bit{bit} = {1.8 if code >> bit & 1 else 0.0}" for bit in range(10)]
+    lines = [f"bit{bit} = {1.8 if code >> bit & 1 else 0.0}" for bit in range(11)]
     lines.append(f"valid_level = {1.8 if valid != 'low' else 0.0}")
     lines += [f"vin_v = {vin}", "vdd_v = 3.3", "vddd_v = 1.8", "vrh_v = 2.2", "vrl_v = 1.4", "vsum_v = 0.4",
               "i_avdd = -3e-05", "i_vrh = -4e-06", "i_vrl = 4e-06", "i_vsum = 1e-07"]
@@ -80,6 +80,12 @@ def test_main_fails_on_a_failed_or_missing_measure(tmp_path):
     with pytest.raises(MeasureError):
         codes.main(["codes", str(path)])
     path.write_text("bit0 = 0\n")
+    with pytest.raises(MeasureError):
+        codes.main(["codes", str(path)])
+
+
+def test_main_fails_on_the_sign_bit_of_a_cds_result(tmp_path):
+    path = run_folder(tmp_path, log_text(2048 - 5))
     with pytest.raises(MeasureError):
         codes.main(["codes", str(path)])
 

@@ -402,6 +402,67 @@ def test_command_exit_status(tmp_path):
     assert run.returncode == 1 and "Error: model:" in run.stderr and run.stdout == ""
 
 
+# digital CDS
+
+def test_cds_result_is_reset_less_signal():
+    reset, signal = np.array([2.15, 1.45, 1.8052]), np.array([1.45, 2.15, 1.8052])
+    assert list(model.convert_cds(reset, signal, params())) == [896, -896, 0]
+
+
+def test_cds_spans_both_full_scales():
+    assert list(model.convert_cds([2.3, 1.3], [1.3, 2.3], params())) == [1022, -1022]
+
+
+@pytest.mark.parametrize("offset", [5e-3, -5e-3])
+def test_cds_cancels_the_column_offset(offset):
+    levels = np.linspace(1.45, 2.15, 29)
+    shifted = params(offset_f_v=offset)
+    moved = model.convert(levels, shifted) - model.convert(levels, params())
+    assert np.all(np.abs(moved - offset / LSB) <= 1)
+    assert np.all(model.convert_cds(levels, levels, shifted) == 0)
+    assert np.all(np.abs(model.convert_cds(levels, levels[::-1], shifted)
+                         - model.convert_cds(levels, levels[::-1], params())) <= 1)
+
+
+def test_cds_keeps_the_bow():
+    bowed = model.Params.from_dict(TYPICAL)
+    single = model.convert([2.1, 1.8052], bowed) - model.convert([2.1, 1.8052], params())
+    bow = int(single[0] - single[1])
+    assert bow != 0
+    assert abs(model.convert_cds([2.1], [1.8052], bowed)[0] - model.convert_cds([2.1], [1.8052], params())[0]
+               - bow) <= 1
+
+
+def test_cds_noise_adds_in_power():
+    noisy = params(amp_noise_v=3e-3, temp_c=27.0)
+    levels = np.full(4000, 1.8 + 0.37 * LSB)
+    single = model.convert(levels, noisy, rng=np.random.default_rng(3)) - model.convert(levels[:1], noisy)[0]
+    pairs = model.convert_cds(levels, levels, noisy, rng=np.random.default_rng(4))
+    ratio = pairs.std() / single.std()
+    assert 1.25 < ratio < 1.6
+
+
+def test_cds_pairs_must_match():
+    with pytest.raises(model.ModelError):
+        model.convert_cds([1.8, 1.9], [1.8], params())
+
+
+def test_command_prints_cds_results(tmp_path, capsys):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(IDEAL))
+    assert command([str(path), "--cds", "2.15:1.45,1.45:2.15"]) == 0
+    printed = capsys.readouterr().out
+    assert "cds_0 = 896\n" in printed and "cds_1 = -896\n" in printed
+
+
+@pytest.mark.parametrize("text", ["2.15", "2.15:1.45:1.8", "a:b", ""])
+def test_command_refuses_garbled_cds_pairs(tmp_path, capsys, text):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(IDEAL))
+    assert command([str(path), "--cds", text]) == 1
+    assert "Error: model:" in capsys.readouterr().err
+
+
 # oxide term
 
 ARRAY = """* array

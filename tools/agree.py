@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from model import ModelError, ParameterError, convert
+from model import ModelError, ParameterError, convert, convert_cds
 from tools.blockdecks import DeckError, Runner, conversion, gather
 from tools.codes import ideal_code
 from tools.measures import MeasureError, worst
@@ -27,6 +27,16 @@ def inputs_from(environment):
     if not all(math.isfinite(level) for level in levels):
         raise MeasureError(f"SIGNOFF_INPUTS = {text!r} holds a level that is not finite")
     return levels
+
+
+# The cds bench's full swing, a bright pixel: reset level, then signal level
+CDS_SWING = (2.15, 1.45)
+
+
+def cds_swing(params, reset=CDS_SWING[0], signal=CDS_SWING[1]):
+    """The model's CDS result for one reset and signal level, and that result less the ideal difference."""
+    result = int(convert_cds([reset], [signal], params)[0])
+    return result, result - (ideal_code(reset) - ideal_code(signal))
 
 
 def summary(results):
@@ -72,6 +82,9 @@ def main():
         print(f"cap_end_max_{index}_v = {end_max:.6g}")
         print(f"cap_peak_{index}_v = {peak:.6g}")
     figures = summary(results)
+    swing, swing_error = cds_swing(params)
+    print(f"cds_swing_model = {swing}")
+    print(f"cds_swing_model_error_lsb = {swing_error}")
     print(f"code_diff_lsb = {figures['code_diff_lsb']}")
     print(f"error_lsb = {figures['error_lsb']}")
     print(f"cap_end_max_v = {figures['cap_end_max_v']:.6g}")

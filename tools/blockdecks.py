@@ -240,7 +240,7 @@ def conversion(folder, header, netlist, vin, name="convert"):
     text = text.replace(f".include {ROOT / 'benches/ctrl_cosim.inc'}", ".include ctrl_cosim.inc")
 
     log, seconds = run(name, text, folder.parent)
-    values = read_values(log, [f"bit{bit}" for bit in range(codes.BITS)] + ["valid_level", "vddd_v"])
+    values = read_values(log, [f"bit{bit}" for bit in range(codes.BITS + 1)] + ["valid_level", "vddd_v"])
     code, end_max, peak = codes.read_conversion(values, capstress.read_table(folder / "caps.dat"))
     return code, end_max, peak, seconds
 

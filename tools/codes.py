@@ -55,12 +55,14 @@ def read_conversion(values, table):
     if code_from_levels([values["valid_level"]] + [0.0] * (BITS - 1), vddd) != 1:
         raise MeasureError("valid is low where the code is read, so the conversion never finished")
     code = code_from_levels([values[f"bit{bit}"] for bit in range(BITS)], vddd)
+    if code_from_levels([values[f"bit{BITS}"]] + [0.0] * (BITS - 1), vddd) != 0:
+        raise MeasureError(f"bit {BITS} is high, which a single conversion never gives")
     end_max, peak, _ = capstress.stress(table, vddd)
     return code, end_max, peak
 
 
 def main(argv):
-    names = [f"bit{bit}" for bit in range(BITS)]
+    names = [f"bit{bit}" for bit in range(BITS + 1)]
     names += ["valid_level", "vin_v", "vdd_v", "vddd_v", "vrh_v", "vrl_v", "vsum_v", "i_avdd", "i_vrh", "i_vrl", "i_vsum"]
     log = run_log(argv)
     values = read_values(log.read_text(), names)

@@ -101,6 +101,11 @@ xloadlowov low_ov 0 0 dvdd dvdd low_ov_load sky130_fd_sc_hd__buf_1
 * ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
 * and sd1 would draw about 8 pA, as much as their real leakage at ff.
 .options gmin=1e-15
+* Looser than the configuration's 1e-4, which took twice the CPU. At ss and ff,
+* nominal and two seeds each, the levels read before each strobe moved by 7 uV
+* at most and the trip points by 7 uV, or by 0.29 mV where one decision in the
+* last step of the search fell the other way, inside the search's own bracket.
+.options reltol=1e-3
 
 .control
 set num_threads=1
