@@ -18,8 +18,11 @@ xpup node nodeb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.
 * open while DVDD is absent
 * hold comes from boucla_power and is high only while DVDD is missing, when in and
 * inb are both low and nothing else decides the latch. Pulling node low gives
-* out low and outb high, the open switch.
-xhold node hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* out low and outb high, the open switch. With AVDD on its gate, a minimum device
+* overpowers xpup several times over and adds the least load to node.
+* When DVDD rises with in low, inb turns xpdp on before hold falls, so the latch
+* is held the same way throughout and no switch closes.
+xhold node hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output buffers on AVDD
 * sized for about 100 fF of switch gates and wire each

@@ -47,6 +47,7 @@ HVI_DIFF = 0.185             # HVI grown around MV diffusion (cifoutput)
 HVNTM_DIFF = 0.185           # HVNTM grown around MV n-diffusion (cifoutput)
 IMPLANT_DIFF = 0.125         # NSDM and PSDM grown around diffusion (cifoutput)
 POLY_ENDCAP = 0.13           # poly.8
+POLY_SPACE = 0.21            # poly.2
 GATE_LICON = 0.055           # licon.11
 CONTACT = 0.17               # licon.1, ct.1
 LICON_SPACE = 0.17           # licon.2
@@ -90,6 +91,7 @@ assert SD >= GATE_LICON + CONTACT + DIFF_LICON
 INV_N, INV_P = (1, 0.35), (2, 0.35)
 PULL_DOWN, PULL_UP = (3, 0.5), (0.42, 1.0)
 BUF_N, BUF_P = (2, 0.5), (4, 0.5)
+HOLD = (0.42, 0.5)
 
 
 def snap(value):
@@ -222,13 +224,17 @@ SLICES = [
 # the three, so that ga and gb see the same neighbours over the same length.
 BUS_SLOTS = ["vss", "ga", "g2", "gb", "vss", "vin", "out", "vrh", "vrl"]
 GATE_BUSES = ["ga", "g2", "gb"]
-PORT_BUSES = ["vin", "out", "vrh", "vrl"]
+PORT_BUSES = ["vin", "out", "vrh", "vrl", "hold"]
 
 # Rows and channel tracks, y within a slice
+# The hold device sits under the node pull-down, with its gate contact between
+# it and the vss tap, and that stack sets the n row's top.
 ROW = 4.0
 TAP_HALF = TAP_W / 2
 N_BOTTOM = TAP_HALF + MV_NDIFF_PTAP
-N_TOP = N_BOTTOM + ROW
+HOLD_GATE_Y = TAP_HALF + PCONTACT_PDIFF + CONTACT / 2
+HOLD_BOTTOM = HOLD_GATE_Y + CONTACT / 2 + PCONTACT_NDIFF
+N_TOP = max(N_BOTTOM + ROW, HOLD_BOTTOM + HOLD[0] + 2 * POLY_ENDCAP + POLY_SPACE + PULL_DOWN[0])
 T0 = N_TOP + PCONTACT_NDIFF + CONTACT / 2
 T1, T2, T3 = (T0 + n * TRACK for n in (1, 2, 3))
 P_BOTTOM = T3 + CONTACT / 2 + PCONTACT_PDIFF
@@ -250,6 +256,9 @@ TG_PITCH = 2 * SD + MV_L + COL_GAP
 HV_NWELL_RIGHT = TG_FIRST + (max(len(gates) for _, gates in SLICES) - 1) * TG_PITCH + SD + NWELL_PDIFF_MV
 SLOT_X = [snap(11.0 + n * BUS_PITCH) for n in range(len(BUS_SLOTS))]
 BUS_X = {name: x for name, x in zip(BUS_SLOTS, SLOT_X) if name != "vss"}
+# hold only changes when DVDD comes or goes, so its bus runs over the node
+# columns of the shifters and stops short of the array.
+BUS_X["hold"] = snap(COLS[1] - HOLD[1] / 2)
 BUS_SHIELDS = [x for name, x in zip(BUS_SLOTS, SLOT_X) if name == "vss"]
 WIDTH = snap(SLOT_X[-1] + BUS_W / 2 + 0.3)
 TRUNK_X = {"vss": 0.3, "dvdd": 1.2, "avdd": snap(HV_NWELL_LEFT + 0.55)}
@@ -316,6 +325,13 @@ def draw_slice(cell, index, name, gates):
     in_n, pull_n, pull_p = COLS[0] - PULL_DOWN[1] / 2, COLS[1] - PULL_DOWN[1] / 2, COLS[1] - PULL_UP[1] / 2
     vwire(p, M1, in_n, T0, T1, PAD_X)
     vwire(p, M1, pull_p, T2, T3, PAD_X)
+
+    # hold device: source on the pull-down's source line, drain up to node, gate to the hold bus
+    _, hold_drain = mos(p, COLS[1], HOLD_BOTTOM, *HOLD)
+    vwire(p, M1, hold_drain, HOLD_BOTTOM, N_TOP - PULL_DOWN[0], M1_LINE)
+    p.rect(POLY, COLS[1] - HOLD[1], HOLD_GATE_Y, COLS[1], HOLD_BOTTOM)
+    gate_contact(p, BUS_X["hold"], HOLD_GATE_Y)
+    stack(p, BUS_X["hold"], HOLD_GATE_Y, "hold")
 
     # Channel tracks, the switch drives last
     switch_gates = [TG_FIRST + n * TG_PITCH - MV_L / 2 for n in range(len(gates))]

@@ -43,6 +43,7 @@ module boucla_ctrl (
     localparam logic [5:0] RoundEnd = 6'd43;
     localparam logic [5:0] OverCheck = 6'd31;
     localparam logic [5:0] SampleEnd = 6'd20;
+    localparam logic [5:0] SignalEnd = 6'd21;
 
     // Parked clocks with en high after reset or power-down, before the open clock
     localparam int WakeClocks = 40;
@@ -197,9 +198,10 @@ module boucla_ctrl (
         check_next = (in_sample || in_cycle) && tick_next == OverCheck;
 
         // The column line carries the signal level from the reset conversion's
-        // closing clock to the end of the second S
+        // closing clock to the end of the second S. sig falls one clock after smp
+        // opens, so that a column line that follows sig at once is not sampled moving.
         sig_next = state_next == Convert && pair_next
-                && (second_next ? in_sample && tick_next <= SampleEnd : in_done);
+                && (second_next ? in_sample && tick_next <= SignalEnd : in_done);
     end
 
     // The comparators are strobed in the last clock of F and of each H, and the
@@ -217,8 +219,9 @@ module boucla_ctrl (
             wake_count <= '0;
             pair <= 1'b0;
             second <= 1'b0;
-            {smp, fb, s1o, s1s, s1v, rst, pre, strobe} <= '0;
-            {ahi, alo, bhi, blo} <= '0;
+            // parked with en low, so that every node of the column is held
+            {smp, s1s, pre, strobe, ahi, bhi} <= '0;
+            {fb, s1o, s1v, rst, alo, blo} <= '1;
             en <= 1'b0;
             sig <= 1'b0;
             over <= 1'b0;

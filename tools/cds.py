@@ -75,9 +75,9 @@ def pair_codes(digits):
 
 
 def sampled_levels(table, vddd):
-    """VIN where smp opens, once for each conversion."""
+    """VIN just before smp opens, once for each conversion."""
     falls = edges(table["time"], table["smp"], vddd / 2, rising=False)
-    return [level_at(table, "vin", fall) for fall in falls]
+    return [level_at(table, "vin", fall - BEFORE_EDGE) for fall in falls]
 
 
 def wake_time(table, vddd):

@@ -7,7 +7,7 @@ module tb_boucla_ctrl;
     localparam int Length = 385;
     localparam int FirstAmplify = 32;
     localparam int Round = 44;
-    localparam int SampleEnd = 20;
+    localparam int SignalEnd = 21;
     localparam int WakeClocks = 40;
     localparam real Lsb = 0.8 / 1024.0;
     localparam real Vrh = 2.2;
@@ -60,6 +60,9 @@ module tb_boucla_ctrl;
 
     // rst, s1v, s1o, fb, alo and blo closed, every other switch open
     localparam logic [11:0] Parked = 12'b011011001010;
+
+    // In reset the array is parked, en is low and there is no result
+    localparam logic [25:0] InReset = {Parked, 14'd0};
 
     // $isunknown of an all-zero concatenation reads 1 in Icarus 13, so x and z
     // are found through the reduction XOR instead.
@@ -204,7 +207,7 @@ module tb_boucla_ctrl;
     end
 
     // Expected sequence
-    // Reset is the state after rst_n, with every output low. Off is parked with
+    // Reset is the state after rst_n, parked with en low and no result. Off is parked with
     // en low, Parking the parked clock with en high on the way down, Waking the
     // parked clocks with en high on the way up, Opening the open clock after a
     // conversion that pd ends, and Ready the open clocks in which start is taken.
@@ -459,7 +462,7 @@ module tb_boucla_ctrl;
 
             // Switches, en and sig against the expected sequence
             want_en = !(phase == Reset || phase == Off);
-            want_sig = phase == Busy && pair && (second ? step <= SampleEnd : step == Length - 1);
+            want_sig = phase == Busy && pair && (second ? step <= SignalEnd : step == Length - 1);
             if (phase == Busy) begin
                 want = expected(step);
                 got = {smp, fb, s1o, s1s, s1v, rst, pre, strobe, dac};
@@ -473,7 +476,7 @@ module tb_boucla_ctrl;
                 if (!dac_ok) schedule_errors++;
             end else begin
                 case (phase)
-                    Off, Parking, Waking: want_switches = Parked;
+                    Reset, Off, Parking, Waking: want_switches = Parked;
                     default: want_switches = '0;
                 endcase
                 if (switches !== want_switches) begin
@@ -491,7 +494,7 @@ module tb_boucla_ctrl;
 
             // An open clock between parking and anything else, and en moving only
             // with the array parked
-            if (parked_now && !p_parked && !p_open) park_errors++;
+            if (parked_now && !p_parked && !p_open && phase != Reset) park_errors++;
             if (p_parked && !parked_now && !open_now) park_errors++;
             if (phase != Reset) begin
                 if (p_en === 1'b1 && en === 1'b0 && !(parked_now && p_parked)) enable_errors++;
@@ -500,7 +503,7 @@ module tb_boucla_ctrl;
             if (en !== 1'b1 && !parked_now && !open_now) enable_errors++;
 
             // Parking closes s1o with the DAC's VRL switches on purpose, and
-            // rst_n opens every switch at once
+            // rst_n parks the array at once
             if (!parked_now && phase != Reset) begin
                 if (!apart(smp, p_smp, fb, p_fb) || !apart(smp, p_smp, s1o, p_s1o)
                     || !apart(smp, p_smp, dac, p_dac) || !apart(s1s, p_s1s, s1v, p_s1v)
@@ -632,9 +635,9 @@ module tb_boucla_ctrl;
         check_pair(name);
         check(last_begin - first == Length,
               $sformatf("%s: signal conversion began %0d clocks after the reset conversion", name, last_begin - first));
-        check(sig_rise == first + Length - 1 && sig_fall == last_begin + SampleEnd + 1,
+        check(sig_rise == first + Length - 1 && sig_fall == last_begin + SignalEnd + 1,
               $sformatf("%s: sig high from edge %0d to %0d of the pair, %0d to %0d expected", name,
-                        sig_rise - first, sig_fall - first, Length - 1, Length + SampleEnd + 1));
+                        sig_rise - first, sig_fall - first, Length - 1, Length + SignalEnd + 1));
         report(name);
         repeat (3) @(negedge clk);
     endtask
@@ -745,7 +748,7 @@ module tb_boucla_ctrl;
         #9;
         if (unknown(outputs)) unknown_total++;
         check(!unknown(outputs), "reset: unknown output while rst_n is low");
-        check(outputs == '0, "reset: an output is high while rst_n is low");
+        check(outputs === InReset, "reset: the outputs are not parked with en low while rst_n is low");
         repeat (3) @(negedge clk);
         checking = 1'b1;
 
@@ -866,7 +869,7 @@ module tb_boucla_ctrl;
             #1;
             if (unknown(outputs)) unknown_total++;
             check(!unknown(outputs), "reset mid-conversion: unknown output");
-            check(outputs == '0, "reset mid-conversion: an output is still high");
+            check(outputs === InReset, "reset mid-conversion: the outputs are not parked with en low");
             repeat (2) @(negedge clk);
             report("held in reset");
             rst_n = 1'b1;
@@ -973,7 +976,7 @@ module tb_boucla_ctrl;
                 if (plan[i]) begin
                     if (sig_rise_edge[(first_pulse + pairs_seen) % 1024] != begin_edge[at % 1024] + Length - 1
                         || sig_fall_edge[(first_pulse + pairs_seen) % 1024]
-                           != begin_edge[(at + 1) % 1024] + SampleEnd + 1) begin
+                           != begin_edge[(at + 1) % 1024] + SignalEnd + 1) begin
                         sig_ok = 1'b0;
                     end
                     pairs_seen++;
@@ -1008,8 +1011,8 @@ module tb_boucla_ctrl;
                 rst_n = 1'b0;
                 #1;
                 if (unknown(outputs)) unknown_total++;
-                check(!unknown(outputs) && outputs == '0,
-                      $sformatf("reset at clock %0d of the %s conversion: an output is not low", at_clock[i],
+                check(!unknown(outputs) && outputs === InReset,
+                      $sformatf("reset at clock %0d of the %s conversion: not parked with en low", at_clock[i],
                                 at_second[i] ? "signal" : "reset"));
                 repeat (2) @(negedge clk);
                 rst_n = 1'b1;
@@ -1139,7 +1142,7 @@ module tb_boucla_ctrl;
             #7;
             rst_n = 1'b0;
             #1;
-            check(outputs == '0, "reset with pd high: an output is still high");
+            check(outputs === InReset, "reset with pd high: not parked with en low");
             repeat (2) @(negedge clk);
             rst_n = 1'b1;
             repeat (3) @(negedge clk);
