@@ -36,28 +36,24 @@ xload out_ovr 0 0 dvdd dvdd load sky130_fd_sc_hd__buf_2
 set num_threads=1
 set numdgt=10
 * A coarse sweep from 40 mV below VRH to 60 mV above must find the output low at
-* the bottom, high at the top and exactly one crossing. Two finer sweeps then
-* place it to 0.1 mV and to 0.01 mV, each over two steps of the one before on
-* either side of its crossing.
+* the bottom, high at the top and exactly one crossing. A finer sweep of 0.1 mV
+* steps then covers a little more than one coarse step on either side, and the
+* crossing is interpolated between its points. Against a third sweep of 0.01 mV
+* steps this moved no threshold by more than 16 uV (ff, three seeds).
 * Every point of these sweeps falls back to gmin stepping, about 50 ms of CPU
 * at tt, so the sweeps are kept short.
 let crossings = 0
 let trip = 0
 let window = 0
 let pass = 0
-while pass lt 3
+while pass lt 2
   if pass eq 0
     dc vin_step 2.16 2.26 2m
   end
   if pass eq 1
-    let fine_from = trip - 4m
-    let fine_to = trip + 4m
+    let fine_from = trip - 2.2m
+    let fine_to = trip + 2.2m
     dc vin_step $&fine_from $&fine_to 0.1m
-  end
-  if pass eq 2
-    let fine_from = trip - 0.2m
-    let fine_to = trip + 0.2m
-    dc vin_step $&fine_from $&fine_to 0.01m
   end
   let reference = v(vrh)[0]
   let logic = v(dvdd)[0]

@@ -24,10 +24,10 @@ xn4 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=12 ad=1.16 as=1.16 pd=8.5
 * start-up
 * Three long PMOS in series pull su up with 0.5 uA. While vbn is low, xs1
 * pulls vbp down and the core starts. Once running, xs2 holds su near 5 mV
-* and xs1 is off.
-xs5 su vss sp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs4 sp1 vss sp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs3 sp2 vss avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* and xs1 is off. The string's gates sit on runb, so powering down cuts it.
+xs5 su runb sp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4 sp1 runb sp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3 sp2 runb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2 su vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1 vbp su vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -46,5 +46,17 @@ xnc2 nx vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=13 ad=0.29 as=0.29 pd=2.
 xn3 vbpc core vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpc1 vbpc vbpc py py sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpc2 py vbpc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down holds
+* While run is low every gate line sits at its rail, the zero-current state of
+* the core, and su is held low so that xs1 does not fight the vbp hold. Each
+* hold only has to beat leakage and a collapsing 3 uA branch, so all are of
+* minimum size. On vbn, which is high-impedance, that adds 0.3 fF to the
+* sinks' 1 pF.
+xhold_vbp vbp run avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_vbpc vbpc run avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_vbn vbn runb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_vbnc vbnc runb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_su su runb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends boucla_bias

@@ -29,6 +29,14 @@ xload first mirror avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.5
 xgain second first avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink second vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.7 l=12 ad=0.783 as=0.783 pd=5.98 ps=5.98
 
+* power-down holds
+* With vbn at VSS the detector carries no current, and first and second would
+* float. first is held at AVDD so that xgain is off, and second at VSS, which
+* reads as not over range and keeps the DVDD gates below from floating. Both
+* are of minimum size, about 0.3 fF on nodes of tens of fF.
+xhold_first first run avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_second second runb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * down-shifter on DVDD
 * thick oxide, because its gate swings to AVDD
 xdownn low second vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -69,10 +69,10 @@ xbstrobe strobe_in 0 0 dvdd dvdd strobe sky130_fd_sc_hd__buf_2
 ven en_in 0 {vddd}
 xben en_in 0 0 dvdd dvdd en sky130_fd_sc_hd__buf_2
 
-* OUT drifts by up to 0.13 mV over the last 4 us at ff, from the junction
-* leakage on SUM and sd1, which needs reltol 1e-5 to be read above numerical
-* wander.
-.options reltol=1e-5
+* The configuration's reltol of 1e-4. With gmin at 1e-15 the drift at ff is
+* about 10 uV a us, and against reltol 1e-5 (ss and ff, nominal and one seed
+* each) every level moved by 7 uV at most, the drift by 2 uV a us and the
+* settling share by 3e-7, in 0.6 of the CPU.
 * ngspice's default gmin of 1e-12 S across the twenty or so junctions on SUM
 * and sd1 would draw about 8 pA, as much as their real leakage at ff.
 .options gmin=1e-15
