@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from tools import measures
 from tools.measures import MeasureError
 
 COLUMNS = ("ga", "gb", "g2", "sd1", "sum", "smp", "fb", "s1s", "strobe")
@@ -13,15 +14,7 @@ BEFORE_EDGE = 2e-9
 
 def read_table(path):
     """Columns of a wrdata file with one time column and the COLUMNS in order."""
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if table.shape[1] != 1 + len(COLUMNS) or table.shape[0] < 10:
-        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path} holds a value that is not finite or a time that does not rise")
-    return {"time": table[:, 0], **{name: table[:, 1 + index] for index, name in enumerate(COLUMNS)}}
+    return measures.read_table(path, COLUMNS)
 
 
 def edges(time, level, threshold, rising):

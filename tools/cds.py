@@ -7,6 +7,7 @@ import numpy as np
 
 from tools.capstress import edges
 from tools.codes import BITS, code_from_levels, digits_to_code, ideal_code
+from tools import measures
 from tools.measures import MeasureError, read_values, run_log
 
 RESULT_BITS = BITS + 1
@@ -37,17 +38,7 @@ def twos_complement(levels, vddd):
 
 def read_table(path):
     """The pair's waveforms: time, COLUMNS, then the bias currents."""
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    width = 1 + len(COLUMNS) + len(CURRENTS)
-    if table.shape[1] != width or table.shape[0] < 10:
-        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, not {width} columns")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path} holds a value that is not finite or a time that does not rise")
-    names = ("time",) + COLUMNS + CURRENTS
-    return {name: table[:, index] for index, name in enumerate(names)}
+    return measures.read_table(path, COLUMNS + CURRENTS)
 
 
 def level_at(table, name, time):

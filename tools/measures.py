@@ -5,6 +5,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 LSB = 0.8 / 1024
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -31,6 +33,20 @@ def read_values(text, names):
         if not math.isfinite(values[name]):
             raise MeasureError(f"{name} is not finite")
     return values
+
+
+def read_table(path, names, min_rows=10):
+    """Columns of a wrdata file written with one time column: time, then one column for each name."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != 1 + len(names) or table.shape[0] < min_rows:
+        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, "
+                           f"not {1 + len(names)} columns")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path} holds a value that is not finite or a time that does not rise")
+    return {"time": table[:, 0], **{name: table[:, 1 + index] for index, name in enumerate(names)}}
 
 
 def run_log(argv):

@@ -5,26 +5,13 @@ import sys
 
 import numpy as np
 
-from tools.measures import MeasureError, read_values, run_log
+from tools.measures import MeasureError, read_table, read_values, run_log
 
 # Conduction through a switch shows at its full value within two clocks, while
 # the charge that couples onto a pin as a switch closes lasts a few ns. The
 # figures are therefore the largest average over this window, and the bare
 # peaks are printed beside them.
 WINDOW_S = 100e-9
-
-
-def read_table(path):
-    """time, and the branch currents of VRH and VIN, from a wrdata file."""
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if table.shape[1] != 3 or table.shape[0] < 10:
-        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, not 3 columns")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path} holds a value that is not finite or a time that does not rise")
-    return table[:, 0], table[:, 1], table[:, 2]
 
 
 def largest_average(time, current, begin, window=WINDOW_S):
@@ -44,8 +31,9 @@ def largest_peak(time, current, begin):
 def main(argv):
     log = run_log(argv)
     begin = read_values(log.read_text(), ["t_refs_us"])["t_refs_us"] * 1e-6
-    time, vrh, vin = read_table(log.parent / "sources.dat")
-    for name, current in (("vrh", vrh), ("vin", vin)):
+    table = read_table(log.parent / "sources.dat", ("vrh", "vin"))
+    for name in ("vrh", "vin"):
+        time, current = table["time"], table[name]
         print(f"{name}_max_ua = {largest_average(time, current, begin) * 1e6:.6g}")
         print(f"{name}_peak_ua = {largest_peak(time, current, begin) * 1e6:.6g}")
     return 0

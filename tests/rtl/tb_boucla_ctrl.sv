@@ -616,10 +616,9 @@ module tb_boucla_ctrl;
         repeat (3) @(negedge clk);
     endtask
 
-    // A CDS pair from idle. cds falls after the start edge, which must change
-    // nothing, and sig is timed against the two conversions.
-    task automatic convert_pair(input real reset_level, input real signal_level, input string name);
-        int first;
+    // A CDS pair from idle, started by a one-clock start pulse. cds falls after
+    // the start edge, which must change nothing.
+    task automatic start_pair(input real reset_level, input real signal_level);
         wait_ready();
         @(negedge clk);
         vin = reset_level;
@@ -629,6 +628,28 @@ module tb_boucla_ctrl;
         @(negedge clk);
         start = 1'b0;
         cds = 1'b0;
+    endtask
+
+    // pd falls with start high: the conversion must begin exactly after the
+    // wake count and the open clock, and convert correctly. Returns the edge
+    // at which pd was seen low.
+    task automatic convert_after_wake(input string name, output int dropped);
+        pd = 1'b0;
+        start = 1'b1;
+        dropped = clocks + 1;
+        wait_step(1);
+        start = 1'b0;
+        check(last_begin - dropped == WakeClocks + 1,
+              $sformatf("%s: conversion began %0d clocks after pd fell", name, last_begin - dropped));
+        wait_step(Length - 1);
+        check_code($sformatf("conversion after %s", name));
+        report(name);
+    endtask
+
+    // A whole CDS pair, with sig timed against its two conversions
+    task automatic convert_pair(input real reset_level, input real signal_level, input string name);
+        int first;
+        start_pair(reset_level, signal_level);
         wait_step(1);
         first = last_begin;
         wait_step(Length - 1, 1'b1);
@@ -997,15 +1018,7 @@ module tb_boucla_ctrl;
             at_clock = '{150, 10, 200};
             at_second = '{1'b0, 1'b1, 1'b1};
             for (int i = 0; i < 3; i++) begin
-                wait_ready();
-                @(negedge clk);
-                vin = 2.1;
-                vin_signal = 1.5;
-                cds = 1'b1;
-                start = 1'b1;
-                @(negedge clk);
-                start = 1'b0;
-                cds = 1'b0;
+                start_pair(2.1, 1.5);
                 wait_step(at_clock[i], at_second[i]);
                 #7;
                 rst_n = 1'b0;
@@ -1044,15 +1057,7 @@ module tb_boucla_ctrl;
         begin : pd_not_taken
             int abandoned_before;
             abandoned_before = abandoned;
-            wait_ready();
-            @(negedge clk);
-            vin = 1.75;
-            vin_signal = 1.6;
-            cds = 1'b1;
-            start = 1'b1;
-            @(negedge clk);
-            start = 1'b0;
-            cds = 1'b0;
+            start_pair(1.75, 1.6);
             wait_step(Length - 2);
             pd = 1'b1;
             @(negedge clk);
@@ -1079,20 +1084,10 @@ module tb_boucla_ctrl;
                 @(negedge clk);
                 pd = 1'b1;
                 repeat (lengths[i]) @(negedge clk);
-                pd = 1'b0;
-                start = 1'b1;
-                dropped = clocks + 1;
-                wait_step(1);
-                start = 1'b0;
-                check(last_begin - dropped == WakeClocks + 1,
-                      $sformatf("pd idle for %0d clocks: conversion began %0d clocks after pd fell",
-                                lengths[i], last_begin - dropped));
+                convert_after_wake($sformatf("pd idle for %0d clocks", lengths[i]), dropped);
                 check(lengths[i] < 3 || en_fall == dropped - lengths[i] + 2,
                       $sformatf("pd idle for %0d clocks: en fell %0d clocks after pd was taken",
                                 lengths[i], en_fall - (dropped - lengths[i])));
-                wait_step(Length - 1);
-                check_code($sformatf("conversion after pd idle for %0d clocks", lengths[i]));
-                report($sformatf("pd idle for %0d clocks", lengths[i]));
             end
         end
 
@@ -1119,17 +1114,7 @@ module tb_boucla_ctrl;
                 check(en_fall == raised + (at[i] == WakeClocks ? 2 : 0),
                       $sformatf("pd at wake clock %0d: en fell %0d clocks after pd was taken",
                                 at[i], en_fall - raised));
-                pd = 1'b0;
-                start = 1'b1;
-                dropped = clocks + 1;
-                wait_step(1);
-                start = 1'b0;
-                check(last_begin - dropped == WakeClocks + 1,
-                      $sformatf("pd at wake clock %0d: conversion began %0d clocks after pd fell",
-                                at[i], last_begin - dropped));
-                wait_step(Length - 1);
-                check_code($sformatf("conversion after pd at wake clock %0d", at[i]));
-                report($sformatf("pd at wake clock %0d", at[i]));
+                convert_after_wake($sformatf("pd at wake clock %0d", at[i]), dropped);
             end
         end
 

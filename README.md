@@ -4,6 +4,8 @@ Boucla is one column of a 10-bit cyclic ADC for the readout chip of a capsule-en
 
 The analog core runs from AVDD = 3.0 to 3.6 V on g5v0d10v5 devices and the controller from DVDD = 1.8 V. Above full scale an over-range detector lets the controller hold OUT and SUM at their reset levels, so that no capacitor carries more than 1.85 V (doc/overrange.md). The capacitor array with its switches and level shifters is drawn, and every bench that holds it simulates its extracted layout.
 
+The controller has two modes besides the single conversion. In digital CDS (input cds) the column converts the pixel's reset level and then its signal level, and gives their difference as an 11-bit two's-complement number, which cancels the column's offset. In power-down (input pd) it parks the array between conversions and lowers the analog enable, and the column then draws a few nA. While DVDD is absent the column is in that powered-down state whatever its control pins do, because a DVDD sense in boucla_power holds every level shifter open. doc/datasheet.md gives the timing of both modes and the power-up order.
+
 ```
  VIN ──► boucla_capdac ── SUM ──► boucla_amp ──► OUT ──┬──► boucla_comp (VRCH, 1.9 V) ──► comp_hi ──┐
          C1a C1b C2                ▲     ▲             ├──► boucla_comp (VRCL, 1.7 V) ──► comp_lo ──┤
@@ -11,7 +13,7 @@ The analog core runs from AVDD = 3.0 to 3.6 V on g5v0d10v5 devices and the contr
          ▲     ▲    ▲                                     boucla_ladder (VRH to VRL)                │
      VRH VRL   │    └──── OUT, through C2 and C1 in feedback                                        │
                └──── smp fb s1o s1s s1v rst pre ahi alo bhi blo ◄── boucla_ctrl (d_cosim) ◄─────────┘
-                                                                 clk rst_n start ──► code[9:0] valid
+                      en ──► boucla_power ──► run, hold          clk rst_n start cds pd ──► code[10:0] valid sig
 ```
 
 ## Results
@@ -126,15 +128,16 @@ flow/run_flow.sh takes boucla_ctrl through OpenROAD-flow-scripts on sky130hd at 
 
 | Block | File | Circuit |
 |---|---|---|
-| boucla_bias | cells/boucla_bias.spice | beta multiplier with res_high_po, start-up, wide-swing cascode references |
+| boucla_power | cells/boucla_power.spice | DVDD sense that holds every level shifter open while DVDD is absent, and the analog enable's level shifter |
+| boucla_bias | cells/boucla_bias.spice | beta multiplier with res_high_po, start-up, wide-swing cascode references, each gate held at its rail when powered down |
 | boucla_amp | cells/boucla_amp.spice | PMOS-input folded cascode with a 192/2 pair, 18/12 sinks, cascoded 28/4 PMOS mirror, 0.52 pF MIM on OUT |
-| boucla_ladder | cells/boucla_ladder.spice | eight 25 kOhm res_high_po segments, decoupled taps at 1.7 and 1.9 V |
+| boucla_ladder | cells/boucla_ladder.spice | eight 25 kOhm res_high_po segments, decoupled taps at 1.7 and 1.9 V, a switch from VRH that opens when powered down |
 | boucla_comp | cells/boucla_comp.spice | double-tail comparator, NMOS pair, strobe level shifter, SR latch on DVDD |
-| boucla_ovr | cells/boucla_ovr.spice | static two-stage over-range detector, weak-inversion pair of 20/25, about 10 mV above VRH |
-| boucla_lvlshift | cells/boucla_lvlshift.spice | cross-coupled DVDD to AVDD shifter with both outputs |
+| boucla_ovr | cells/boucla_ovr.spice | static two-stage over-range detector, weak-inversion pair of 20/25, about 10 mV above VRH, output held low when powered down |
+| boucla_lvlshift | cells/boucla_lvlshift.spice | cross-coupled DVDD to AVDD shifter with both outputs, forced open by hold |
 | boucla_capdac | cells/boucla_capdac.spice, layout/boucla_capdac.py | 4 + 4 + 8 units of about 250 fF, transmission gates, matched s1s and s1v, drawn |
 | boucla_adc | cells/boucla_adc.spice | the column, wiring only |
-| boucla_ctrl | rtl/boucla_ctrl.sv | phase sequencer, over-range hold and shift-add of nine digits, 385 clocks |
+| boucla_ctrl | rtl/boucla_ctrl.sv | phase sequencer, over-range hold and shift-add of nine digits, 385 clocks a conversion and 770 a CDS pair, power-down and wake-up |
 
 The benches in benches/ are plain ngspice decks, apart from model_dnl and agree, which run the decks in benches/model/ with some of the others through tools/blockdecks.py, and the controller's ctrl_bench and ctrl_flow. The gm/ID tables that set the first sizes are built by `make gmid` into build/gmid/. doc/datasheet.md is the column's datasheet. doc/design_review.rst holds the review findings and what covers each, doc/failures.md the design failures, doc/overrange.md the over-range limit and doc/crossings.md the crossings of the ranges.
 
@@ -147,6 +150,8 @@ make check      # the project's tests and every configuration in signoff/
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI (about 27 CPU-minutes)
 make plots      # the datasheet's plots from a whole run (PLOT_RUN=build/signoff/boucla), needs matplotlib
 python3 -m model PARAMS.json --convert 1.8052   # the model on its own, from a run's params.json
+python3 -m model PARAMS.json --cds 2.15:1.45    # the model's CDS result, reset code less signal code
+python3 -m tools.duty_power build/signoff/boucla/spec/values.csv   # average power at a capsule's frame rates
 ```
 
 `make check` runs the Python tests (pytest), the controller's Icarus test, builds the layout and runs `signoff run` on signoff/boucla.toml and signoff/boucla_capdac.toml. `make demo` and `make check` first install, with pip into the Python that PYTHON names (python3 unless set), any of the packages they import that is missing: pytest, numpy and gdstk. The project needs the sign-off command `signoff`, with ngspice 45 (with XSPICE and the ivlng d_cosim library), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout, Magic, Netgen and the sky130A PDK under PDK_ROOT. `make plots` also needs matplotlib, which CI does not install. Only a last line of SIGNOFF PASS from signoff is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.

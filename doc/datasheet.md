@@ -52,6 +52,7 @@ boucla_adc is the analog column and only wires the blocks together. Every contro
 | vrh | input | analog, 2.2 V | top reference, OUT preset level, top of the ladder and the detector's reference |
 | vrl | input | analog, 1.4 V | bottom reference and bottom of the ladder |
 | vsum | input | analog, 0.4 V | summing level at the amplifier's non-inverting input, SUM reset level and C1's source/drain level in H |
+| en | input | DVDD logic | analog enable, high to run. Low stops the bias generator, the amplifier, the detector and the ladder |
 | smp | input | DVDD logic | VIN to the gates of C1a, C1b and C2 |
 | fb | input | DVDD logic | C2's gate to OUT |
 | s1o | input | DVDD logic | C1a and C1b gates to OUT |
@@ -68,6 +69,8 @@ boucla_adc is the analog column and only wires the blocks together. Every contro
 
 The comparator outputs come from set-reset latches with no reset. Their level is unknown until the first strobe after power-up.
 
+While DVDD is absent the column reads every control as low, whatever the pins do: every switch is open and the analog blocks are disabled (see Power-up).
+
 ### boucla_ctrl
 
 Every output is a register on the rising clock edge, and the column sees one set of switch states per clock.
@@ -75,17 +78,21 @@ Every output is a register on the rising clock edge, and the column sees one set
 | Pin | Direction | Domain and level | Function |
 |---|---|---|---|
 | clk | input | DVDD logic | 20 MHz clock, rising edge |
-| rst_n | input | DVDD logic | asynchronous reset, active low. Every switch opens, code goes to 0 and valid low |
-| start | input | DVDD logic | a conversion begins on the first rising edge with start high, and conversions follow back to back while it stays high |
+| rst_n | input | DVDD logic | asynchronous reset, active low. The array is parked, en is low, code goes to 0 and valid low |
+| start | input | DVDD logic | a conversion, or a CDS pair, begins on the first rising edge with start high once the column is awake, and they follow back to back while it stays high |
+| cds | input | DVDD logic | taken on the edge that begins a conversion: high makes it a CDS pair |
+| pd | input | DVDD logic | power-down request, high to sleep. Taken only between conversions |
 | comp_hi, comp_lo | input | DVDD logic | comparator decisions, read on the edge that ends each strobe |
 | comp_ov | input | DVDD logic | over-range detector, read once in every round |
 | smp, fb, s1o, s1s, s1v, rst, pre | output | DVDD logic | switch controls of the column, high to close |
 | ahi, alo, bhi, blo | output | DVDD logic | DAC controls from the last digit, high to close |
 | strobe | output | DVDD logic | comparator strobe, one clock long |
-| code[9:0] | output | DVDD logic | result of the last finished conversion, 0 to 1022 |
+| en | output | DVDD logic | analog enable to the column, high to run |
+| sig | output | DVDD logic | high while the column line must carry the pixel's signal level in a CDS pair |
+| code[10:0] | output | DVDD logic | result of the last finished conversion: 0 to 1022 in single mode, the reset code less the signal code in two's complement (-1022 to +1022) after a CDS pair |
 | valid | output | DVDD logic | high while code holds a finished result. code changes only while valid is low |
 
-A conversion that has begun always runs to its end. start is looked at only while the controller is idle and in the closing clock of a conversion.
+A conversion that has begun always runs to its end, and so does the second conversion of a CDS pair. start, cds and pd are looked at only while the controller is idle and in the closing clock of a conversion, and pd wins over start.
 
 ## Timing
 
@@ -125,6 +132,44 @@ The DAC switches follow the digit as below, and all four are open outside clocks
 The digit is comp_hi + comp_lo. comp_hi high with comp_lo low is therefore taken as 1, which keeps the residue nearest mid-range. The amplify window runs from the DAC closing to s1s opening, 19 clocks or 0.95 us. The hold phase strobes the comparators only after s1v has opened, to avoid sampling their kickback on OUT onto C1. The over-range detector is static and is read at clock 31 of every round, in round 0 late in F and in later rounds in the middle of H, long after OUT has settled.
 
 The closing clock is clock 384 (19.20 to 19.25 us), with every switch open. D(9) from H(8) is taken at 19.20 us, and code changes at that edge. valid falls one clock earlier, at 19.15 us, and rises one clock later, at 19.25 us, the same edge that starts the next conversion when start stays high. code can therefore be read at any time while valid is high, which is 383 of every 385 clocks in continuous conversion. At 20 MHz one column gives 51.9 kS/s.
+
+### CDS pair
+
+With cds high on the edge that begins it, the controller runs two conversions back to back, 770 clocks in all: the first of the pixel's reset level, the second of its signal level. The second conversion's clock 0 follows the first one's closing clock with no gap, and its schedule is the one above. sig tells the imager when the column line must carry the signal level. It is high for 23 clocks, from the first conversion's closing clock until the end of clock 21 of the second, one clock after smp has opened. The line therefore has two clocks to move before smp closes and one clock of hold after it opens. Clocks below are counted from the pair's first edge.
+
+| Clock | Time (us) | sig | What happens |
+|---|---|---|---|
+| 0 to 383 | 0 to 19.20 | low | reset conversion, code and valid keep the previous result |
+| 384 | 19.20 to 19.25 | high | the reset conversion's closing clock, its code is kept inside the controller |
+| 385 | 19.25 to 19.30 | high | clock 0 of the signal conversion, rst, pre and s1s closed |
+| 386 to 405 | 19.30 to 20.30 | high | VIN on every gate, smp closed |
+| 406 | 20.30 to 20.35 | high | smp open |
+| 407 to 767 | 20.35 to 38.40 | low | F and the eight amplify and hold rounds of the signal conversion |
+| 768 | 38.40 to 38.45 | low | valid falls |
+| 769 | 38.45 to 38.50 | low | the signal conversion's closing clock, code becomes reset code less signal code at its first edge |
+| 770 | from 38.50 | low | valid rises, and the next pair or conversion begins if start is high |
+
+A pair gives 26.0 k results a second at 20 MHz. code holds an 11-bit two's-complement number, so a dark pixel whose two levels give the same code reads 0, and the noise about it stays symmetric. A change of cds between two edges that begin a pair or conversion changes nothing.
+
+### Power-down and wake-up
+
+pd asks for power-down. The controller takes it only on an idle edge or on the edge that ends a conversion's closing clock, after which that conversion's result becomes valid as usual. At the end of a pair's first conversion pd abandons the pair: the signal conversion does not start, valid falls and stays low until a new result, and code keeps its last value. From the edge P that takes pd:
+
+| Clock | Switches | en | What happens |
+|---|---|---|---|
+| P | every one open | high | one clock of break before the array is parked, because an over-range hold may leave pre closed in the closing clock |
+| P + 1 | parked | high | rst and s1v put SUM and sd1 at VSUM, alo and blo the C1 gate lines at VRL, and s1o and fb join OUT and C2's gate line to them, so 1.0 V stands across every capacitor |
+| P + 2 on | parked | low | the bias generator, amplifier, detector and ladder are off while pd stays high |
+
+When pd falls, and when rst_n rises with pd low, the column wakes. From the first edge W with pd low:
+
+| Clock | Switches | en | What happens |
+|---|---|---|---|
+| W to W + 39 | parked | high | the bias generator starts, the amplifier and the ladder's taps settle |
+| W + 40 | every one open | high | break before the first conversion |
+| W + 41 | | high | clock 0 of the first conversion or pair, if start is high |
+
+The wait of 40 clocks, 2 us at 20 MHz, covers the bias generator's wake-up of at most 0.61 us at the corners and crossings (bias_start, woken case) and the ladder taps' return to within 0.1 mV in under 0.8 us, with more than twice that to spare. A pd that rises during a wake-up lowers en again at once. rst_n low parks the array with en low at once, whatever the controller was doing, so after reset the column always wakes before it converts.
 
 ## Operating conditions
 

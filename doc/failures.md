@@ -14,6 +14,16 @@ Each failure met while building the column, with its cause and the fix taken. Th
 
 **cap_ratio could not read C1 at ss on the array of four times the gate area.** Its check that C1, stepped whole, equals C1a plus C1b to 1e-4 failed at ss sample 6 (2020.59 against 2020.84 fF), and every ss sample was short by 4e-5 to 1.2e-4. At 300 ns C1's charge was still 0.6 % short of its value at 390 ns, a time constant near 20 ns. The s1s switch, an nfet_01v8 of W = 0.5 with 4.8 kOhm at ss and 0 C, now carried 2 pF where it had carried 0.5 pF. With s1s at W = 2 (0.85 kOhm) the same sample agreed to the printed digits, so s1s, s1v and rst were all made W = 2. That brings their time constants back under those of the smaller array and keeps their injection on SUM, in volts, about as it was. A tighter reltol did not help (1e-5 gave the same shortfall).
 
+**With AVDD up and DVDD absent the column tied VIN, OUT and VRH together.** The unpowered bench on the level shifters without a hold device (tt, schematic, a scratch copy) drew 132 uA from VRH, 50 uA from VIN and 1.38 mA from AVDD. With in and inb both low nothing decides a cross-coupled shifter, so its output inverters sat near mid-rail and both halves of every transmission gate conducted. Each shifter now has an NMOS on its latch node, gated by hold, which boucla_power raises while DVDD is absent.
+
+**The first DVDD sense drew current in every state.** It was a long PMOS gated by DVDD against an NMOS, and its PMOS always had AVDD - DVDD, 1.0 V or more, on its gate: 59 to 411 nA from AVDD with DVDD present over the corners and crossings (schematic sweep), and 212 nA at ff in standby, 43 % of the standby row. The sense is now a diode and a PMOS in series, which run in weak inversion with DVDD present, feeding a small latch with DVDD as its input. With two diodes, lost reached only 1.45 to 1.6 V at ss and 0 C, and the latch hung half-way drawing 4.6 uA, because three PMOS thresholds no longer fit in 3.0 V. One diode at L = 4 drew 18 nA at ff, 70 C, 3.6 V against 1.62 V, and L = 10 brings it to 6.5 nA.
+
+**A CDS pair's operating point fell back on a transient one.** With the analog disabled and every switch open in reset, SUM, OUT and the gate lines had nothing but junctions and gmin of 1e-15 to hold them, and in the first cds run (tt, schematic array) gmin and source stepping failed. The controller now parks the array in reset, and the same deck converges by dynamic gmin stepping. Every node of the column is then held while rst_n is low.
+
+**The full-swing CDS pair sampled a moving column line.** sig fell on the same edge that opens smp, and the bench's pixel follows sig at once, while the sampling gate opens a level shifter's delay later. The cds post script found VIN at 1.544 V where 1.45 V was meant (tt, schematic array). The code itself came out right, because rst had opened a clock earlier, but a real column line that moves after sig falls would push SUM. sig now stays high through clock 21 of the signal conversion, one clock after smp opens.
+
+**The unpowered bench's peaks were coupled charge, not conduction.** With the controller parking the array in reset, the parked switches close as DVDD rises, and OUT and the gate lines move from about 0.1 V to VRL. The bare peaks were 2.2 uA on VRH and 1.4 uA on VIN at tt (extracted array), about 10 fC and 7 fC. Conduction through a switch would last, so the rows take the largest 100 ns average, which leaves the pins' own charging on their 1 us ramps, 0.42 uA on VRH, and print the peaks beside them.
+
 ## Residue amplifier and bias
 
 **Gain fell to 51 dB at ss with OUT at 1.4 V.** Impact-ionisation current in the PMOS cascodes left through a well tied to AVDD. Each cascode now sits in its own well, tied to its source.
@@ -45,9 +55,19 @@ The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so t
 
 **The conversion after an under-range input came out 0.3 mV high.** With the 18/12 sinks on the core's own diode, overrange at ff gave 514 for 1.8052 V after 1.3 V and 513 after 2.205 V, 1 LSB apart, where the 6/4 sinks gave the same code twice. During an under-range conversion OUT sits near 0 V with the sinks in triode, and when pre lifts OUT at the next S the change in their gate charge kicked vbn up by 47 mV. Inside the beta multiplier's loop vbn took about 0.4 us to settle the 1 pF of the new sinks, so about 1 mV was left in F (a two-conversion run of the overrange deck at ff with the bias nodes saved). The sinks now take vbn from a diode of their own, xn4 with its own copy xp4 of the core current. vbn then settles within 0.5 us, and the two codes are equal again, with residues that agree within 4 uV at the input.
 
+**The standby supply current rang from step to step.** In the first standby run (tt, schematic) the AVDD current swung between about +1.6 and -1.8 uA on alternate 10 ns steps around a mean of 0.12 uA, the trapezoidal rule's ringing. The averages were right but no single reading was. The deck uses Gear integration and 100 ns steps, which also cut its CPU from 22 to 10 s.
+
+**Two idle comparators drew 23 uA at tt and 85 uA at ff from DVDD.** The operating point left each latch balanced, which silicon would not hold. standby strobes once before parking, as the last conversion would have.
+
+**Power-down lifts two cascode-replica nodes past the rails.** After en falls, py in the bias generator reached 3.70 V, 0.4 V above AVDD, and nx -0.16 V at tt (standby, schematic). They are source nodes, not gates, cannot start the core, and their junctions draw under 1 nA, so no hold was added.
+
+**A woken case that never powered down would read a start-up time.** With the vbp hold wired to core (the planted fault), the core carried 1585 % of its final current before the wake, and bias_start still found a settling time. The woken case now gives no figure when any bias current before the wake exceeds 1 % of its final value.
+
 ## Comparators, ladder and level shifter
 
 **The comparator repeated its last decision**, even with 100 mV at its input. A plain clocked tail emptied fn and fp in about 1 ns, before the latch tail turned on through the shifter about 0.7 ns later. An always-on long device (W = 0.42, L = 4) in series with the tail switch now makes fn and fp take about 3 ns to fall.
+
+**comp_offset's sigma moved when the ladder gained its power-down switch.** The low comparator's sigma went from 4.52 to 5.60 mV at tt over 30 seeds (schematic). A copy with the switch in place but shorted gave the same 5.60 mV, so the change came from fresh mismatch draws: a device added earlier in the netlist moves every later draw, and each seed becomes another sample. Seed for seed the switch itself moved the trip points by 0 to -0.39 mV, its expected tap shift. Circuits are compared by their sigma and their nominal runs, not seed by seed.
 
 **The strobe kicked the bare ladder tap by about 230 mV** and gave wrong decisions. About 1 pF of MIM on each tap holds the kick near 20 mV.
 
@@ -64,6 +84,8 @@ The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so t
 **With rst_n high from time zero every output stayed unknown.** The controller never saw a reset edge. Benches hold rst_n low across at least one rising clock edge.
 
 **An hd clock buffer on clk more than doubled the transient time** (40.7 s against 18.2 s of CPU). It was replaced by its Liberty pin load of 2.1 fF.
+
+**The controller testbench failed its own reset case.** Its first full run counted one failure, rst opening after smp at a reset in the signal conversion. rst_n moves every switch at once, and the ordering checks were judging that clock. They now skip clocks in reset, where the conversion is discarded anyway, and the reset pattern itself is checked on its own.
 
 **$isunknown in Icarus 13 reads 1 for an all-zero concatenation.** The testbench looks for x and z with a reduction XOR instead.
 
