@@ -32,8 +32,8 @@ xbias avdd 0 avdd 0 vbp vbpc vbnc vbn boucla_bias
 xamp avdd 0 inp sum out vbp vbpc vbnc vbn boucla_amp
 xdac avdd dvdd 0 0 vin vrh vrl vsum sum out low fb low s1s low low low ahi low low blo boucla_capdac
 xladder vrh vrl vrch vrcl avdd 0 0 boucla_ladder
-xcomp_hi avdd dvdd 0 0 out vrch strobe comp_hi boucla_comp
-xcomp_lo avdd dvdd 0 0 out vrcl strobe comp_lo boucla_comp
+xcomp_hi avdd dvdd 0 0 0 out vrch strobe comp_hi boucla_comp
+xcomp_lo avdd dvdd 0 0 0 out vrcl strobe comp_lo boucla_comp
 xcomp_ov avdd dvdd 0 avdd 0 out_ov vrh vbn comp_ov boucla_ovr
 * The over-range detector's input current must not load OUT at VRH.
 vsense_ov out out_ov dc 0

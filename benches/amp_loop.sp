@@ -44,8 +44,8 @@ xbias avdd 0 avdd 0 vbp vbpc vbnc vbn boucla_bias
 xamp avdd 0 vsum inn out vbp vbpc vbnc vbn boucla_amp
 xdac avdd dvdd 0 0 vin vrh vrl vsum sum out smp fb s1o s1s s1v rst pre ahi alo bhi blo boucla_capdac
 xladder vrh vrl vrch vrcl avdd 0 0 boucla_ladder
-xcomp_hi avdd dvdd 0 0 out vrch strobe comp_hi boucla_comp
-xcomp_lo avdd dvdd 0 0 out vrcl strobe comp_lo boucla_comp
+xcomp_hi avdd dvdd 0 0 0 out vrch strobe comp_hi boucla_comp
+xcomp_lo avdd dvdd 0 0 0 out vrcl strobe comp_lo boucla_comp
 xcomp_ov avdd dvdd 0 avdd 0 out vrh vbn comp_ov boucla_ovr
 
 * wiring between blocks, as in boucla_adc

@@ -36,8 +36,8 @@ vstrobe strobe_source 0 pulse(0 {vddd} 10n 1n 1n 49n 200n)
 rstrobe strobe_source strobe 50
 
 * comparators
-xhigh avdd dvdd 0 0 in_high vrch strobe out_high boucla_comp
-xlow avdd dvdd 0 0 in_low vrcl strobe out_low boucla_comp
+xhigh avdd dvdd 0 0 0 in_high vrch strobe out_high boucla_comp
+xlow avdd dvdd 0 0 0 in_low vrcl strobe out_low boucla_comp
 
 * controller inputs
 * about 40 um of metal 1 to each controller input

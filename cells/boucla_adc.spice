@@ -5,8 +5,8 @@ xpower avdd dvdd vss en run runb hold boucla_power
 xbias avdd vss run runb vbp vbpc vbnc vbn boucla_bias
 xamp avdd vss vsum sum out vbp vbpc vbnc vbn boucla_amp
 xladder vrh vrl vrch vrcl avdd vss runb boucla_ladder
-xcomp_hi avdd dvdd vss hold out vrch strobe comp_hi boucla_comp
-xcomp_lo avdd dvdd vss hold out vrcl strobe comp_lo boucla_comp
+xcomp_hi avdd dvdd vss hold runb out vrch strobe comp_hi boucla_comp
+xcomp_lo avdd dvdd vss hold runb out vrcl strobe comp_lo boucla_comp
 xcomp_ov avdd dvdd vss run runb out vrh vbn comp_ov boucla_ovr
 xdac avdd dvdd vss hold vin vrh vrl vsum sum out smp fb s1o s1s s1v rst pre ahi alo bhi blo boucla_capdac
 

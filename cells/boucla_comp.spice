@@ -1,6 +1,6 @@
 * Boucla double-tail dynamic comparator with a DVDD output latch
 
-.subckt boucla_comp avdd dvdd vss hold inp inn strobe out
+.subckt boucla_comp avdd dvdd vss hold runb inp inn strobe out
 
 * strobe to AVDD
 xshift avdd dvdd vss hold strobe clk clkb boucla_lvlshift
@@ -44,7 +44,6 @@ xdownnp resetb outn dvdd dvdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 * set-reset latch
 * While the strobe is low both latch outputs are low, setb and resetb are high, and the
 * NAND pair holds the last decision past the controller's edge until the next strobe.
-* It has no reset input, and its level is unknown until the first strobe after power-up.
 * L = 0.35 cuts the leakage of the core devices at ff and 70 C.
 xset1n q setb setmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset2n setmid qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,6 +53,13 @@ xreset1n qb resetb resetmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.
 xreset2n resetmid q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset1p qb resetb dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset2p qb q dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cleared while powered down
+* With the strobe held low the NAND pair has two stable states, and once the column
+* is powered down nothing would pick one. Pulling q low gives out low. Thick oxide,
+* because runb swings to AVDD, and of minimum size, because it only has to win
+* against leakage: while running it is off.
+xclear q runb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output buffer
 xoutn out qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

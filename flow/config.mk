@@ -19,7 +19,9 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.55
+# At 0.55 the detailed router finished clean, but the check of the final database
+# found one li1 marker (NS Metal) beside a cell pin. 0.50 leaves the pins more room.
+export PLACE_DENSITY = 0.50
 
 # Repair
 # Hold is repaired to 100 ps, so that the fast corner keeps some margin after routing.

@@ -47,7 +47,19 @@ module boucla_ctrl_cosim (
         #0.1 flush = 1'b0;
     end
 
-    assign outputs = flush ? 'z : settled;
+    // Icarus takes rst_n only at a clock edge, and until then every register is
+    // unknown, which the column's operating point would see as mid-rail
+    // controls. In silicon rst_n held low from power-up resets the controller at
+    // once, so until the first edge with rst_n low the wrapper drives the reset
+    // state: the array parked (fb, s1o, s1v, rst, alo, blo) and everything else low.
+    localparam logic [0:25] InReset = 26'b01101100101000_00000000000_0;
+    logic reset_taken = 1'b0;
+
+    always @(posedge inputs[0]) begin
+        if (inputs[1] === 1'b0) reset_taken <= 1'b1;
+    end
+
+    assign outputs = flush ? 'z : (reset_taken ? settled : InReset);
 
     boucla_ctrl ctrl (
         .clk(inputs[0]),

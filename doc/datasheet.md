@@ -67,7 +67,7 @@ boucla_adc is the analog column and only wires the blocks together. Every contro
 | comp_lo | output | DVDD logic | OUT was above VRCL at the last strobe |
 | comp_ov | output | DVDD logic, static | OUT is above VRH by more than the detector's threshold |
 
-The comparator outputs come from set-reset latches with no reset. Their level is unknown until the first strobe after power-up.
+The comparator outputs come from set-reset latches, which are cleared while the column is powered down, so comp_hi and comp_lo read low until the first strobe after a wake-up.
 
 While DVDD is absent the column reads every control as low, whatever the pins do: every switch is open and the analog blocks are disabled (see Power-up).
 
