@@ -87,6 +87,8 @@ The four attempts are recorded in doc/attempts/. The fourth met convert_mc, so t
 
 **An hd clock buffer on clk more than doubled the transient time** (40.7 s against 18.2 s of CPU). It was replaced by its Liberty pin load of 2.1 fF.
 
+**The routed controller kept one li1 marker.** After the controller gained its modes, the first clean-clone CI run gave route_violations = 1 at a placement density of 0.55: the detailed router reported none, but the check of the final database found one NS Metal marker on li1 beside a cell pin. With the same RTL, a density of 0.50 or a utilisation of 30 % routed clean, and the flow now places at 0.50 (19.0 ns of setup and 0.10 ns of hold slack).
+
 **The controller testbench failed its own reset case.** Its first full run counted one failure, rst opening after smp at a reset in the signal conversion. rst_n moves every switch at once, and the ordering checks were judging that clock. They now skip clocks in reset, where the conversion is discarded anyway, and the reset pattern itself is checked on its own.
 
 **$isunknown in Icarus 13 reads 1 for an all-zero concatenation.** The testbench looks for x and z with a reduction XOR instead.
