@@ -16,7 +16,7 @@ ANY = "any"
 # agree prints the model's code difference beside the figures of its own
 # transistor conversions, so only that one figure of it is the model's.
 MODEL_BENCHES = ("model_dnl",)
-MODEL_FIGURES = ("agree.code_diff_lsb",)
+MODEL_FIGURES = ("agree.code_diff_lsb", "agree.cds_swing_model_error_lsb")
 
 
 class TableError(ValueError):

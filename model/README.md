@@ -45,7 +45,7 @@ model_dnl writes params.json with the oxide term applied, which is what its DNL 
 ## Use
 
 ```
-python3 -m model PARAMS.json [--linearity FILE.csv] [--convert 1.8052,1.5]
+python3 -m model PARAMS.json [--linearity FILE.csv] [--convert 1.8052,1.5] [--cds 2.15:1.45]
 ```
 
 It prints one figure per line as `name = number`, and exits with 1 and a message on stderr when the parameters are refused.
@@ -57,8 +57,9 @@ It prints one figure per line as `name = number`, and exits with 1 and a message
 | nonsplit_ratio | dnl_nonsplit_max_lsb over dnl_max_lsb, the latter floored at 1e-6 LSB |
 | noise_in_mv | input-referred rms noise, with its parts noise_sampling_mv, noise_cycles_mv and noise_amp_mv |
 | code_0, code_1, ... | split-DAC code of each input given to --convert, noiseless |
+| cds_0, cds_1, ... | CDS result of each RESET:SIGNAL pair given to --cds, the reset code less the signal code |
 
---linearity writes code, dnl_split_lsb, inl_split_lsb, dnl_nonsplit_lsb and inl_nonsplit_lsb for codes 1 to 1021. One evaluation of both DACs takes about 0.3 s of CPU. From Python, `convert`, `run` (with digits and OUT levels), `transitions`, `linearity`, `evaluate`, `input_noise` and `reference_charges` are in the package.
+--linearity writes code, dnl_split_lsb, inl_split_lsb, dnl_nonsplit_lsb and inl_nonsplit_lsb for codes 1 to 1021. One evaluation of both DACs takes about 0.3 s of CPU. From Python, `convert`, `convert_cds` (two conversions and their difference, each with its own noise draw when given a Generator), `run` (with digits and OUT levels), `transitions`, `linearity`, `evaluate`, `input_noise` and `reference_charges` are in the package.
 
 ## Conventions
 
