@@ -19,13 +19,19 @@ detector on the amplifier, bias and array. Z1 to Z4 come from a fresh review of
 a plan to cancel the amplifier's offset by auto-zero in unity gain, in which the
 reviewer ran 15 short transients, operating points and .noise runs. The plan
 was withdrawn, and the offset stays open (doc/failures.md, signoff/pending).
-G1 and G3 to G5 come from a design review of the column as first signed off
+G1 to G5 come from a design review of the column as first signed off
 (its netlists, a conversion waveform at tt, operating points with each
 threshold moved in turn, a settle run with a smaller gmin, comparators on a
-shared OUT, and the kit's model files), and V2 and V5 from a fresh review of
-the plan for the next two pieces of work, by reading and arithmetic. Their
-figures in the last column come from the CI run of 97a29da (.ci/run on a clean
-clone with an empty HOME), unless another run is named.
+shared OUT, a power-up with DVDD absent, and the kit's model files), and V1 to
+V5 from a fresh review of the plan for the next two pieces of work, by reading
+and arithmetic. Q1 to Q4 come from a fresh review of the CDS and power-down
+work as first built, in which the reviewer traced the controller's RTL and ran
+short transients of the column (sig against smp, the DVDD latch pushed towards
+the wrong state at ss and ff, the unpowered sequence, zero-swing pairs at ss
+and ff, the CPU of the wake-up). The figures of G1, G3 to G5 and of V5 come
+from the CI run of 97a29da, and those of G2, V1 to V4 and Q1 to Q4 from the CI
+run of c02a213 (.ci/run on a clean clone with an empty HOME), unless another
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +335,25 @@ clone with an empty HOME), unless another run is named.
        overrange_mc_cap_voltage at 2.24 V, three seeds at ff: code 1022 and
        1.8406 V at most (all extracted array, schematic blocks).
        column_offset from model_dnl's 30 runs: -4.95 to +4.30 mV (model).
+   * - G2
+     - With AVDD up and DVDD at 0, every cross-coupled level shifter settled
+       with both halves of its transmission gate on: 66 uA from VRH into VRL
+       through one gate line, about 130 uA a column, and VIN, OUT and VRH
+       tied together.
+     - Serious
+     - boucla_power holds hold high while DVDD is absent, from a DVDD sense
+       (a diode and a PMOS gated by DVDD, in weak inversion while DVDD is
+       present, feeding a small latch with DVDD as its input), and every level
+       shifter has an NMOS on its latch node gated by hold, so it reads its
+       input as low: every transmission gate open and en disabled. The
+       comparators' latches are cleared while powered down.
+     - unpowered at tt, ss and ff (AVDD, then the references and VIN at 2.2 V,
+       then DVDD with the controller in reset; extracted array): at most
+       0.43 uA from VRH and 0.070 uA from VIN over any 100 ns, against
+       1 uA, with bare peaks of 2.4 and 1.5 uA. The same
+       bench on the shifters without hold drew 132 uA from VRH and 50 uA from
+       VIN (tt, schematic, run by hand on a scratch copy). standby: the sense
+       adds about 1 nA at ff.
    * - G3
      - settle's drift was mostly ngspice's default gmin, 1e-12 S on each of
        about twenty junctions of the SUM island, about 8 pA. At ff the
@@ -381,16 +406,66 @@ clone with an empty HOME), unless another run is named.
        from it (schematic comparators and amplifier, extracted array); agree's
        model codes are within 1 LSB of the transistors' at all eighteen
        inputs (model against extracted array).
+   * - V1
+     - CDS cancels the column's offset but not the smooth bow of the C-V
+       curve: between 2.1 V and 1.8052 V the bow alone differs by about
+       4 LSB, so a row on a full swing would fail with a perfect CDS.
+     - Serious
+     - A zero-swing pair (reset and signal both 1.8052 V) is held to 1 LSB at
+       every corner and at three seeds at ff; the same seed runs give
+       convert_mc its figure, the signal conversion's error. The full swing
+       (2.15 V, then 1.45 V) is reported at tt beside the model's CDS result.
+       The controller's result is the reset code less the signal code in 11
+       bits of two's complement.
+     - cds_zero: 0 LSB at tt, ss and ff; cds_zero_mc: 0
+       LSB at three seeds at ff, where convert_mc gives -7 to -2 LSB
+       (extracted array). cds_swing 2 LSB on transistors and
+       cds_swing_model 2 LSB in the model at tt. The
+       controller's Icarus test (both modes, a change of mode, rst_n in either
+       conversion of a pair, +1022 and -1022) and the planted fault
+       ctrl_cds_signal_less_reset, which it catches.
    * - V2
      - Digital CDS doubles the uncorrelated noise power, so a single
        conversion at 0.185 mV would give 0.26 mV against 0.23 mV.
      - Serious
      - The array and the amplifier were sized once, for DNL with the oxide
        term and for 0.163 mV of single-conversion noise at 70 C: C1 of 1 pF
-       and C2 of 2 pF.
-     - noise at 70 C: 0.114, 0.113 and 0.115 mV at tt, ss and ff, against
-       the 0.163 mV that CDS needs (schematic blocks). The CDS noise row
-       comes with the CDS mode.
+       and C2 of 2 pF. The noise bench prints the CDS noise: the white parts
+       of both conversions in power, and the slow noise through the pair's
+       4 sin^2(pi f T) filter.
+     - noise at 70 C: 0.114, 0.113 and 0.115 mV at tt, ss and ff, and noise_cds 0.163, 0.162 and 0.165 mV
+       against 0.23 mV (schematic blocks, an estimate from .noise and kT/C).
+   * - V3
+     - Power-down taken by the analog blocks directly would break a
+       conversion or a pair in mid-flight, valid would rise after a wake-up
+       that had not finished, and with every switch open SUM, OUT and the gate
+       lines would float for the whole standby.
+     - Serious
+     - The controller takes pd only between conversions, or abandons a pair
+       with valid low; it opens every switch for a clock, parks the array (SUM
+       and sd1 at VSUM, gate lines and OUT at VRL), and one clock later lowers
+       the registered en. On the way out it raises en with the array parked
+       and waits 40 clocks, then opens every switch for a clock before a
+       conversion can start. rst_n parks the array with en low.
+     - The controller's Icarus test: pd in every phase of a conversion in both
+       modes, between and inside a pair, during a wake-up and while idle, with
+       no result ever valid from a broken or abandoned conversion (3857 checks,
+       none failed). standby: 0.0024, 0.0023 and 0.0071 uA at tt, ss and ff against 0.5 uA
+       (extracted array), and the planted fault bias_vbp_hold_on_core, which it
+       catches. The cds runs start powered down: bias_wake 0.56, 0.60 and 0.51 us
+       against 1 us, and the first pair after wake-up within 1 LSB (cds_zero).
+   * - V4
+     - With DVDD absent a power-down pin that is high to power down reads as
+       powered up, and while AVDD is below VRH - 0.6 V the p+ diffusions of
+       the transmission gates on VRH and VIN, in wells on AVDD, are
+       forward-biased.
+     - Serious
+     - en is high to run, and its shifter reads low while DVDD is absent
+       (hold, G2). The datasheet's power-up section: the references and VIN
+       come up after AVDD, or with it, never above it, and rst_n is held low
+       while DVDD comes up.
+     - unpowered, as G2, with the references applied after AVDD; the
+       datasheet, section Power-up and supply order.
    * - V5
      - CI time. On two cores as slow as the review's machine the run would
        take about 140 minutes, past CI's 120.
@@ -402,4 +477,44 @@ clone with an empty HOME), unless another run is named.
        each; the offset benches search SUM with OUT held instead of a servo.
      - The CI run of 97a29da: 14161 s of CPU against 115.5 s for one extracted
        conversion at tt on the same machine in the same session, 122.7
-       conversions.
+       conversions. With the CDS and power-down work, see Q1.
+   * - Q1
+     - The CI budget is counted against the convert bench at tt, which now
+       carries the 2 us wake-up, so the unit grew by about 9 % and a run that
+       reads 123 such conversions would read 135 against a conversion alone.
+     - Serious
+     - Both ratios are measured and reported. CPU was taken away where it
+       does not change a figure: the model's trips and step decks at reltol
+       1e-3 and 1e-4, each checked against the tighter value at ss and ff with
+       seeds, and one fine sweep fewer in ovr_offset.
+     - The CI run of c02a213: 17073 s of CPU against 178.2 s for the
+       convert bench at tt and 158.6 s for its conversion alone (the
+       same deck less its reset and wake-up), 95.8 and 107.7
+       conversions. The old column's conversion, run beside the new one, took
+       125.6 s against 188.9 s, so against it the run would read 136, and on
+       two cores of this speed it would take about 142 minutes; that was not
+       run (README, CI time).
+   * - Q2
+     - sig fell on the same edge that opens smp, and a column line that
+       follows sig at once was sampled moving: 1.544 V where 1.45 V was meant.
+     - Moderate
+     - sig stays high through clock 21 of the signal conversion, one clock
+       after smp opens.
+     - The cds post script checks VIN against the intended level just before
+       smp opens, in every cds run; the controller's Icarus test checks sig's
+       clocks.
+   * - Q3
+     - The first DVDD sense drew 117 to 212 nA from AVDD in every state, 43 %
+       of the standby limit at ff.
+     - Minor
+     - The diode-degenerated sense with its DVDD latch (G2).
+     - standby at ff: 0.0071 uA in all.
+   * - Q4
+     - If rst_n is high while DVDD comes up, the controller's registers start
+       at random, and a DAC's two switches on one gate line can close together
+       until the first clock edge.
+     - Minor
+     - The datasheet requires rst_n low while DVDD comes up and for at least
+       one clock edge after; in reset the array is parked with en low.
+     - The datasheet, section Power-up and supply order; unpowered runs with
+       the controller in reset.

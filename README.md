@@ -18,101 +18,118 @@ The controller has two modes besides the single conversion. In digital CDS (inpu
 
 ## Results
 
-The tables were made by `make results` (tools/results_table.py) from the spec/values.csv of the whole `signoff run` of each configuration, run by .ci/run on a clean clone of commit 97a29da with an empty HOME. "model" marks a figure of the error model fed by block decks at the same corner and seed. "extracted" marks a bench that holds the drawn array, simulated from its extracted layout (capacitance only) with every other block on its schematic. "schematic" marks a bench with no drawn block in it, "configured" a bench of a kit device or of the logic alone, and "layout" the array's own configuration. The area is the drawn array's bounding box. Where a row holds several inputs or samples, the range is given. A dash marks a corner at which the row is not run. The corners are tt at 3.3 V and 27 C, ss at 3.0 V and 0 C with high resistance and capacitance, and ff at 3.6 V and 70 C with low ones, with DVDD at 1.8, 1.62 and 1.98 V. doc/datasheet.md gives the same tables with each row's margin.
+The tables were made by `make results` (tools/results_table.py) from the spec/values.csv of the whole `signoff run` of each configuration, run by .ci/run on a clean clone of commit c02a213 with an empty HOME. "model" marks a figure of the error model fed by block decks at the same corner and seed. "extracted" marks a bench that holds the drawn array, simulated from its extracted layout (capacitance only) with every other block on its schematic. "schematic" marks a bench with no drawn block in it, "configured" a bench of a kit device or of the logic alone, and "layout" the array's own configuration. The area is the drawn array's bounding box. Where a row holds several inputs or samples, the range is given. A dash marks a corner at which the row is not run. The corners are tt at 3.3 V and 27 C, ss at 3.0 V and 0 C with high resistance and capacitance, and ff at 3.6 V and 70 C with low ones, with DVDD at 1.8, 1.62 and 1.98 V. doc/datasheet.md gives the same tables with each row's margin.
 
-signoff/boucla.toml ended in SIGNOFF PASS, with every row met at every corner and seed. The four planted faults were caught: amp_pcascode_on_vbp by amp_gain, bias_startup_sense_on_vbp by bias_start, amp_load_typed_ten_times by dnl_typical through the model's settling term, and ctrl_strobe_early by the controller bench. signoff/pending holds two items, both about the sign-off command ('tool:'): the gate capacitors' oxide mismatch, which its models leave out and which the error model draws instead, and the list of agree's inputs, which it writes into the deck header.
+signoff/boucla.toml ended in SIGNOFF PASS, with every row met at every corner and seed. The six planted faults were caught: amp_pcascode_on_vbp by amp_gain, bias_startup_sense_on_vbp by bias_start, amp_load_typed_ten_times by dnl_typical through the model's settling term, bias_vbp_hold_on_core by standby, and ctrl_strobe_early and ctrl_cds_signal_less_reset by the controller bench. Two notes of that run say that an operating point converged only by ngspice's transient fallback: the cds pair and the overrange run at ss, both of which start with the column powered down (doc/failures.md). Each such run then wakes the column through the controller before it converts, so no conversion starts from that point. signoff/pending holds two items, both about the sign-off command ('tool:'): the gate capacitors' oxide mismatch, which its models leave out and which the error model draws instead, and the list of agree's inputs, which it writes into the deck header.
 
 | Row | Limit | Unit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
 | Residue amplifier DC gain, lowest over 1.4 to 2.2 V out | at least 72 | dB | 85.891 | 82.496 | 83.856 | extracted |
-| Residue amplifier phase margin on its switched-capacitor load, lowest over its feedback phases | at least 60 | deg | 73.699 | 74.784 | 71.123 | extracted |
-| Residue error at the end of the 1 us amplify phase, extracted array with schematic amplifier | at least -0.5, at most 0.5 | LSB | 0.0020876 | -0.00089417 | 0.0035953 | extracted |
-| Offset sigma of the comparator at VRM + 100 mV, ladder included | at most 20 | mV | 5.6881 | 5.6418 | 5.8415 | schematic |
-| Offset sigma of the comparator at VRM - 100 mV, ladder included | at most 20 | mV | 5.0078 | 4.9616 | 5.1545 | schematic |
-| Largest \|DNL\| over every code, untrimmed, model fed by transistor benches, worst corner and seed | at most 0.5 | LSB | 0.066497 to 0.16543 | 0.060131 to 0.15213 | 0.062407 to 0.16802 | model |
-| Largest \|DNL\|, stretch target | at most 0.25 | LSB | 0.066497 to 0.16543 | 0.060131 to 0.15213 | 0.062407 to 0.16802 | model |
-| Modelled DNL of the non-split DAC over that of the split DAC, same capacitors | at least 4 |  | 17.291 to 43.321 | 18.46 to 47.706 | 16.72 to 49.633 | model |
-| Largest \|INL\|, endpoint fit, reported only | reported | LSB | 5.7535 to 6.002 | 5.7261 to 5.951 | 5.9593 to 6.2115 | model |
-| Input-referred thermal noise at 70 C, estimated from .noise and kT/C | at most 0.23 | mV | 0.11399 | 0.11263 | 0.11516 | schematic |
-| Average power from the analog supply and the VRH, VRL and VSUM sources during one conversion | at most 0.35 | mW | 0.15926 to 0.16023 | – | – | extracted |
+| Residue amplifier phase margin on its switched-capacitor load, lowest over its feedback phases | at least 60 | deg | 73.7 | 74.785 | 71.124 | extracted |
+| Residue error at the end of the 1 us amplify phase, extracted array with schematic amplifier | at least -0.5, at most 0.5 | LSB | -0.00088092 | -0.00089513 | 0.0037367 | extracted |
+| Offset sigma of the comparator at VRM + 100 mV, ladder included | at most 20 | mV | 4.9074 | 4.8756 | 4.8783 | schematic |
+| Offset sigma of the comparator at VRM - 100 mV, ladder included | at most 20 | mV | 4.7174 | 4.691 | 4.8759 | schematic |
+| Largest \|DNL\| over every code, untrimmed, model fed by transistor benches, worst corner and seed | at most 0.5 | LSB | 0.046472 to 0.19031 | 0.039036 to 0.22165 | 0.038734 to 0.18097 | model |
+| Largest \|DNL\|, stretch target | at most 0.25 | LSB | 0.046472 to 0.19031 | 0.039036 to 0.22165 | 0.038734 to 0.18097 | model |
+| Modelled DNL of the non-split DAC over that of the split DAC, same capacitors | at least 4 |  | 15.066 to 61.604 | 12.264 to 72.02 | 16.45 to 76.648 | model |
+| Largest \|INL\|, endpoint fit, reported only | reported | LSB | 5.7573 to 6.0156 | 5.7166 to 5.9671 | 5.9625 to 6.2254 | model |
+| Input-referred thermal noise at 70 C, estimated from .noise and kT/C | at most 0.23 | mV | 0.11398 | 0.11263 | 0.11516 | schematic |
+| Average power from the analog supply and the VRH, VRL and VSUM sources during one conversion | at most 0.35 | mW | 0.15924 to 0.1602 | – | – | extracted |
 | Converted code less the ideal code, DC inputs across full scale, transistors with the controller | at least -12, at most 12 | LSB | -5 to 1 | – | – | extracted |
 | Converted code less the ideal code on six DC inputs, every corner; the error of largest magnitude, from agree's transistor conversions | at least -12, at most 12 | LSB | -5 | -5 | -5 | extracted |
 | Model code less transistor code on six DC inputs, model fed by block benches at the same corner; the difference of largest magnitude, one run converting the six in turn | at least -1, at most 1 | LSB | 1 | 0 | 0 | model |
-| Bias generator start-up: time from the supply reaching 90 % until every bias current is within 5 % of its final value | at most 20 | us | 0.54648 | 0.59701 | 0.49542 | schematic |
-| Drawn core area (capacitor array, switches, level shifters), reported only | reported | um2 | 4019.3 | 4019.3 | 4019.3 | configured |
+| Bias generator start-up: time from the supply reaching 90 % until every bias current is within 5 % of its final value | at most 20 | us | 0.55863 | 0.60437 | 0.50966 | schematic |
+| Drawn core area (capacitor array, switches, level shifters), reported only | reported | um2 | 4035.7 | 4035.7 | 4035.7 | configured |
 | Self-checking controller bench around the behavioural converter: failed checks | at most 0 |  | 0 | – | – | configured |
 | Controller outputs that are unknown after reset, Icarus | at most 0 |  | 0 | – | – | configured |
-| Worst setup slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 21.79 | – | – | configured |
-| Worst hold slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 0.1067 | – | – | configured |
+| Worst setup slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 18.988 | – | – | configured |
+| Worst hold slack of the routed controller, slow and fast corners, 5 % derate | at least 0 | ns | 0.0995 | – | – | configured |
 | Routing and DRC violations of the routed controller | at most 0 |  | 0 | – | – | configured |
 | C0 of the unit gate capacitor, C(V) = C0 (1 + a1 V + a2 V^2) fitted over 1.0 to 1.8 V across it | reported | fF | 200.96 | 201.2 | 199.05 | configured |
 | First-order voltage coefficient a1 of the unit gate capacitor | reported | 1/V | 0.28807 | 0.28938 | 0.29709 | configured |
 | Second-order voltage coefficient a2 of the unit gate capacitor | reported | 1/V2 | -0.077848 | -0.078574 | -0.080013 | configured |
 | Current into the over-range detector's input at OUT = 2.2 V | at most 0.2 | nA | 0 | 0 | 0 | extracted |
-| Residue amplifier input-referred offset in the amplify configuration, OUT at VRM, every mismatch sample | reported | mV | -4.1003 to 2.2699 | -4.2805 to 2.4119 | -3.9062 to 2.0777 | extracted |
-| Residue error at the end of the 1 us amplify phase against OUT 10 us later, without the drift correction, reported only | reported | LSB | 0.0036138 | -0.0018244 | -0.21677 | extracted |
-| Offset sigma of the comparator at VRM + 100 mV, sized for the ninth digit | at most 8 | mV | 5.6881 | 5.6418 | 5.8415 | schematic |
-| Offset sigma of the comparator at VRM - 100 mV, sized for the ninth digit | at most 8 | mV | 5.0078 | 4.9616 | 5.1545 | schematic |
-| Over-range detector trip point above the VRH pin, every sample | at least 0, at most 20 | mV | 6.7334 to 15.183 | 5.7634 to 14.233 | 8.4464 to 16.886 | schematic |
-| Converted code less the ideal code at 1.8052 V, fixed mismatch seeds | at least -12, at most 12 | LSB | – | – | -9 to -3 | extracted |
+| Residue amplifier input-referred offset in the amplify configuration, OUT at VRM, every mismatch sample | reported | mV | -3.7066 to 4.0957 | -3.8537 to 4.1993 | -3.5386 to 3.9543 | extracted |
+| Residue error at the end of the 1 us amplify phase against OUT 10 us later, without the drift correction, reported only | reported | LSB | -0.0011947 | -0.0018232 | -0.2161 | extracted |
+| Offset sigma of the comparator at VRM + 100 mV, sized for the ninth digit | at most 8 | mV | 4.9074 | 4.8756 | 4.8783 | schematic |
+| Offset sigma of the comparator at VRM - 100 mV, sized for the ninth digit | at most 8 | mV | 4.7174 | 4.691 | 4.8759 | schematic |
+| Over-range detector trip point above the VRH pin, every sample | at least 0, at most 20 | mV | 6.3482 to 15.148 | 5.5083 to 14.308 | 7.9011 to 16.701 | schematic |
+| Input-referred noise of a CDS result at 70 C, estimated from .noise and kT/C | at most 0.23 | mV | 0.1632 | 0.16157 | 0.16457 | schematic |
+| Bias generator wake-up: time from en rising after power-down until every bias current is within 5 % of its final value | at most 1 | us | 0.55863 | 0.60437 | 0.50811 | schematic |
+| Current from the analog supply and the VRH, VRL and VSUM sources while powered down, array parked, sum of magnitudes | at most 0.5 | uA | 0.0024484 | 0.0023189 | 0.0070565 | extracted |
 | Code of a 2.24 V input with fixed mismatch seeds, above VRH by more than the column's worst offset and under the 2.25 V input limit | at least 1022, at most 1022 |  | – | – | 1022 | extracted |
-| Largest voltage across an array capacitor at the end of each phase from F on, 2.24 V input, fixed mismatch seeds | at most 1.85 | V | – | – | 1.8397 to 1.8406 | extracted |
+| Largest voltage across an array capacitor at the end of each phase from F on, 2.24 V input, fixed mismatch seeds | at most 1.85 | V | – | – | 1.8398 to 1.8406 | extracted |
+| CDS result with reset and signal levels both 1.8052 V, the pair's first conversion the first after wake-up | at least -1, at most 1 | LSB | 0 | 0 | 0 | extracted |
+| CDS result with reset and signal levels both 1.8052 V, fixed mismatch seeds | at least -1, at most 1 | LSB | – | – | 0 | extracted |
+| Converted code less the ideal code at 1.8052 V, fixed mismatch seeds, the signal conversion of the cds_zero_mc pairs | at least -12, at most 12 | LSB | – | – | -7 to -2 | extracted |
+| Time from the analog enable rising until every bias current is within 5 % of its level as the pair begins, cds_zero runs, reported only | reported | us | 0.55605 | 0.61192 | 0.50554 | extracted |
+| CDS result less the ideal difference, reset 2.15 V and signal 1.45 V, reported only | reported | LSB | 2 | – | – | extracted |
 | Code of a 2.205 V input, above VRH by more than any offset of the column | at least 1022, at most 1022 |  | 1022 | 1022 | 1022 | extracted |
 | Code of a 1.3 V input, below VRL | at least 0, at most 0 |  | 0 | 0 | 0 | extracted |
 | Code at 1.8052 V after a 1.3 V input less the code at 1.8052 V after a 2.205 V input | at least -1, at most 1 | LSB | 0 | 0 | 0 | extracted |
 | Largest voltage across an array capacitor at the end of each phase from F on, over- and under-range inputs | at most 1.85 | V | 1.8245 | 1.8229 | 1.8262 | extracted |
-| Transient peak across an array capacitor from F on, over- and under-range inputs, reported only | reported | V | 1.828 | 1.8258 | 1.8286 | extracted |
+| Transient peak across an array capacitor from F on, over- and under-range inputs, reported only | reported | V | 1.8281 | 1.8259 | 1.8287 | extracted |
+| Largest current from VRH over 100 ns with DVDD absent, from the references' ramp through DVDD rising with the controller in reset | at most 1 | uA | 0.42157 | 0.43151 | 0.41238 | extracted |
+| Largest current from VIN at 2.2 V over 100 ns with DVDD absent, from its ramp through DVDD rising with the controller in reset | at most 1 | uA | 0.069798 | 0.06993 | 0.067589 | extracted |
+| Instantaneous peak of the current from VRH in the same run, switching edges included, reported only | reported | uA | 2.2266 | 2.3726 | 1.8154 | extracted |
+| Instantaneous peak of the current from VIN in the same run, switching edges included, reported only | reported | uA | 1.4377 | 1.5252 | 1.1968 | extracted |
+| Analog supply current with DVDD absent and the references applied, reported only | reported | nA | 3.0711 | 1.447 | 23.054 | extracted |
 | Largest voltage across an array capacitor at the end of each phase from F on, normal inputs | at most 1.85 | V | 1.7996 | 1.7997 | 1.7995 | extracted |
-| Transient peak across an array capacitor from F on, normal inputs, reported only | reported | V | 1.8372 | 1.8416 | 1.8303 | extracted |
-| Input-referred offset of the column, model fed by transistor benches, reported only | reported | mV | -4.3685 to 3.9531 | -4.9484 to 4.2974 | -3.6806 to 3.5636 | model |
-| Largest \|DNL\| over every code, model fed by transistor benches, typical corner without mismatch and so without the oxide term | at most 0.5 | LSB | 0.038269 | – | – | model |
+| Transient peak across an array capacitor from F on, normal inputs, reported only | reported | V | 1.8369 | 1.8303 | 1.8302 | extracted |
+| Model's CDS result less the ideal difference, reset 2.15 V and signal 1.45 V, reported only | reported | LSB | 2 | – | – | model |
+| Input-referred offset of the column, model fed by transistor benches, reported only | reported | mV | -3.6833 to 5.2408 | -4.1808 to 5.329 | -3.1036 to 5.1076 | model |
+| Largest \|DNL\| over every code, model fed by transistor benches, typical corner without mismatch and so without the oxide term | at most 0.5 | LSB | 0.035894 | – | – | model |
 | C1a/C1b - 1 from the gate capacitors' oxide-thickness mismatch, drawn per unit from the kit's coefficient and the seed, not simulated, reported only | reported | % | -0.079151 to 0.078921 | -0.079151 to 0.078921 | -0.079151 to 0.078921 | model |
-| C1/C2 - 1 from the gate capacitors' oxide-thickness mismatch, drawn per unit from the kit's coefficient and the seed, not simulated, reported only | reported | % | -0.059552 to 0.054292 | -0.059552 to 0.054292 | -0.059552 to 0.054292 | model |
-| Largest \|DNL\| of the dnl row's runs without the drawn oxide term, capacitors as the extracted array simulates, reported only | reported | LSB | 0.036758 to 0.11384 | 0.041216 to 0.1123 | 0.035586 to 0.11569 | model |
+| C1/C2 - 1 from the gate capacitors' oxide-thickness mismatch, drawn per unit from the kit's coefficient and the seed, not simulated, reported only | reported | % | -0.059551 to 0.054293 | -0.059551 to 0.054293 | -0.059551 to 0.054293 | model |
+| Largest \|DNL\| of the dnl row's runs without the drawn oxide term, capacitors as the extracted array simulates, reported only | reported | LSB | 0.035616 to 0.092652 | 0.0355 to 0.1074 | 0.038669 to 0.090888 | model |
 
-signoff/boucla_capdac.toml, the drawn array on its own, ended in SIGNOFF PASS: DRC with the kit's KLayout deck and with Magic's full rules, LVS, extraction, the planted layout fault (capdac_c1b_unit_typed_c2, caught by LVS), and these rows at 10 seeds. The kit's continuous models leave out the oxide-thickness mismatch of MOS devices, so these ratios show only what the drawing adds (and threshold mismatch seen through the C-V slope). A real array's ratio error comes mostly from the capacitors' own random mismatch, which model_dnl draws per unit from the kit's coefficient (rows oxide_c1a_c1b and oxide_c1_c2 above, from the model: up to 0.079 % and 0.060 %, against at most 0.015 % here on the extracted layout).
+signoff/boucla_capdac.toml, the drawn array on its own, ended in SIGNOFF PASS: DRC with the kit's KLayout deck and with Magic's full rules, LVS, extraction, the planted layout fault (capdac_c1b_unit_typed_c2, caught by LVS), and these rows at 10 seeds. The kit's continuous models leave out the oxide-thickness mismatch of MOS devices, so these ratios show only what the drawing adds (and threshold mismatch seen through the C-V slope). A real array's ratio error comes mostly from the capacitors' own random mismatch, which model_dnl draws per unit from the kit's coefficient (rows oxide_c1a_c1b and oxide_c1_c2 above, from the model: up to 0.079 % and 0.060 %, against at most 0.013 % here on the extracted layout).
 
 | Row | Limit | Unit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
-| C1a/C1b - 1 by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array: what the drawing adds. The capacitors' own random mismatch is not in the kit's models, and the error model carries it | at least -0.05, at most 0.05 | % | -0.0039643 to 0.0054511 | -0.0044533 to 0.0059379 | -0.0034785 to 0.0059632 | layout |
-| C1/C2 - 1 (C1 = C1a + C1b) by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array: what the drawing adds. The capacitors' own random mismatch is not in the kit's models, and the error model carries it | at least -0.05, at most 0.05 | % | 0.0030089 to 0.0096993 | -0.0094798 to -0.0028001 | 0.0077484 to 0.014955 | layout |
+| C1a/C1b - 1 by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array: what the drawing adds. The capacitors' own random mismatch is not in the kit's models, and the error model carries it | at least -0.05, at most 0.05 | % | -0.0014866 to 0.0029734 | -0.0014845 to 0.0024742 | -0.0014908 to 0.0029817 | layout |
+| C1/C2 - 1 (C1 = C1a + C1b) by charge at 1.8 V on the gates and 0.4 V on SUM, extracted array: what the drawing adds. The capacitors' own random mismatch is not in the kit's models, and the error model carries it | at least -0.05, at most 0.05 | % | 0.0044956 to 0.0072257 | -0.0082428 to -0.0045319 | 0.0092393 to 0.012967 | layout |
 
 ![boucla_capdac layout](doc/boucla_capdac_layout.png)
 
-The array is one column of eighteen units of nfet_01v8 5.4 um by 6 um, 17.9 um by 224.5 um (layout/boucla_capdac.py, picture written by the same script): from the bottom dummy, C2 C1a C1b C2 C1b C2 C2 C1a, then the mirror image C1a C2 C2 C1b C2 C1b C1a C2, and a dummy, so that C1a and C1b have four units each and C2 eight, about 1 pF and 2 pF, with a common centroid. SUM and sd1 run on the left, shielded by VSS, and the mirrored gate lines on the right. The SUM switches sit below the units, and the eight level shifters with the transmission gates they drive above them.
+The array is one column of eighteen units of nfet_01v8 5.4 um by 6 um, 17.90 um by 225.46 um (layout/boucla_capdac.py, picture written by the same script): from the bottom dummy, C2 C1a C1b C2 C1b C2 C2 C1a, then the mirror image C1a C2 C2 C1b C2 C1b C1a C2, and a dummy, so that C1a and C1b have four units each and C2 eight, about 1 pF and 2 pF, with a common centroid. SUM and sd1 run on the left, shielded by VSS, and the mirrored gate lines on the right. The SUM switches sit below the units, and the eight level shifters with the transmission gates they drive above them. Each shifter has the hold device that opens it while DVDD is absent, and the hold line runs on metal 3 over the shifters, away from SUM.
 
 ![DNL and INL](doc/boucla_dnl.png)
 
-The model's largest DNL is 0.168 LSB, at ff with seed 3, with the oxide term drawn for every unit; the same runs without it give 0.116 LSB at most. The non-split DAC on the same capacitors gives 17 to 50 times more. The INL is the smooth bow that the C-V curve of the gate capacitors leaves with a split DAC, about 6 LSB.
+The model's largest DNL is 0.222 LSB, at ss with seed 6, with the oxide term drawn for every unit; the same runs without it give 0.107 LSB at most. The non-split DAC on the same capacitors gives 12 to 77 times more. The INL is the smooth bow that the C-V curve of the gate capacitors leaves with a split DAC, about 6 LSB. The worst seeds differ from the last run's because the new devices bring fresh mismatch draws (doc/failures.md); the plots are from this run (`make plots`, named in their titles).
 
 ![Code error against input](doc/boucla_code_error.png)
 
-On transistors the code error runs from 0 LSB at the bottom through -5 LSB near mid-scale to +1 or +2 LSB at the top, and the model, fed only by block decks at the same corner, gives the same code at seventeen of the eighteen agree inputs and one more at the other (tt). At the end of every phase from F on, the largest capacitor voltage was 1.7997 V for normal inputs, 1.8262 V in the over-range run, and 1.8406 V for a 2.24 V input with mismatch; the transient peaks, on the switching edges, were 1.842 V and 1.829 V in the first two.
+On transistors the code error runs from 0 LSB at the bottom through -5 LSB near mid-scale to +1 LSB at the top, and the model, fed only by block decks at the same corner, gives the same code at seventeen of the eighteen agree inputs and one more at the other (2.1706 V at tt). At the end of every phase from F on, the largest capacitor voltage was 1.7997 V for normal inputs, 1.8262 V in the over-range run, and 1.8406 V for a 2.24 V input with mismatch; the transient peaks, on the switching edges, were 1.837 V and 1.829 V in the first two.
 
-The residue amplifier's offset spans -4.28 to +2.41 mV over its 90 seeds, and the column's input-referred offset -4.95 to +4.30 mV over the 30 seeds of model_dnl. The three convert_mc seeds at ff convert 1.8052 V at -9 to -3 LSB, and a 2.24 V input, above VRH by more than any of those offsets, gives 1022 at each seed.
+The residue amplifier's offset spans -3.85 to +4.20 mV over its 90 seeds, and the column's input-referred offset -4.18 to +5.33 mV over the 30 seeds of model_dnl. The three seeds at ff convert 1.8052 V at -7 to -2 LSB as the signal conversion of a CDS pair, while the pair's result is 0 at each seed: CDS takes the whole of that offset out. A 2.24 V input, above VRH by more than any of those offsets, gives 1022 at each seed.
+
+Powered down, the column draws 2.4 nA at tt and 7.1 nA at ff from AVDD and the references together, and its bias wakes in 0.51 to 0.60 us. With DVDD absent it draws at most 0.43 uA from VRH and 0.07 uA from VIN over any 100 ns, almost all of it the charging of the pins on their own ramps. In a capsule converting 320 rows a frame and sleeping between rows, a column averages 2.2 uW at 2 frames a second and 6.6 uW at 6 in single mode, and 4.2 and 12.5 uW with CDS (tools/duty_power.py, from the power and standby rows at tt).
 
 ## CI time
 
-The whole .ci/run of 97a29da took 38 min 41 s on 8 cores and 14161 s of CPU (13907 s user and 254 s system, counted by /usr/bin/time). One extracted conversion at tt (`signoff sim signoff/boucla.toml convert --corner tt --at vin=1.8052 --samples 0 -j 1`) took 115.5 s of CPU on the same machine in the same session, so the run costs 122.7 conversions; CI's budget is 130. On two cores of that speed it would take about 118 minutes; it was not run there. CPU of each bench in that run, summed over the processes whose working folder was the bench's run folder, sampled once a second (13786 s in all, the rest in processes that ended within a second and in pip and apt):
+The whole .ci/run of c02a213 took 40 min 32 s on 8 cores and 17073 s of CPU (16811 s user and 262 s system, counted by /usr/bin/time). One extracted conversion at tt (`signoff sim signoff/boucla.toml convert --corner tt --at vin=1.8052 --samples 0 -j 1`) took 178.2 s of CPU alone on the same machine in the same session, so the run costs 95.8 such conversions; CI's budget is 130. That bench now carries the reset and the controller's 2 us wake-up before its conversion, 11 % of the deck's CPU (the same deck run by hand to its conversion's first clock: 17.0 of 155.2 s), so against the conversion alone, 158.6 s, the run costs 107.7. The conversion itself has grown: the old column's convert bench (commit 58e2311), run beside the new one at the same time, took 125.6 s against 188.9 s. The column has about 17 % more circuit equations (the power-down holds, boucla_power, the shifters' hold devices and the controller's new pins), each Newton iteration costs about 25 % more, and the wake-up adds 10 % of iterations. Against the old conversion the run costs 136, and on two cores of this machine's speed it would take about 142 minutes, past CI's 120; it was not run there. CPU of each bench in that run, summed over the processes whose working folder was the bench's run folder, sampled once a second (16675 s in all, the rest in processes that ended within a second and in pip and apt):
 
 | Bench | Runs | CPU (s) | Each (s) |
 |---|---|---|---|
-| model_dnl (the model's block decks and the model) | 31 | 4040 | 130 |
-| agree (six conversions and the model's block decks, once a corner) | 3 | 2940 | 980 |
-| convert (eleven inputs at tt, three seeds at 1.8052 V and three at 2.24 V at ff) | 17 | 2406 | 142 |
-| overrange (four conversions a run) | 3 | 1613 | 538 |
-| ovr_offset | 90 | 708 | 7.9 |
-| settle | 3 | 506 | 169 |
-| comp_offset | 90 | 432 | 4.8 |
-| ctrl_flow (OpenROAD) | 1 | 259 | 259 |
-| faults (four, each rerun once) | 4 | 177 | |
-| amp_offset | 90 | 164 | 1.8 |
-| amp_loop | 3 | 104 | 35 |
-| bias_start | 3 | 91 | 30 |
-| boucla_capdac.toml (cap_ratio 30 runs, DRC, LVS, extraction, its fault) | | 104 | |
-| amp_dc, noise, cv, ctrl_bench | 9 | 54 | |
+| agree (six conversions and the model's block decks, once a corner) | 3 | 3871 | 1290 |
+| cds (one pair from power-down: three corners, three seeds at ff, the full swing at tt) | 7 | 2662 | 380 |
+| convert (eleven inputs at tt, three seeds at 2.24 V at ff) | 14 | 2617 | 187 |
+| model_dnl (the model's block decks and the model) | 31 | 2581 | 83 |
+| overrange (four conversions a run) | 3 | 1644 | 548 |
+| settle | 3 | 709 | 236 |
+| comp_offset | 90 | 491 | 5.5 |
+| ctrl_flow (OpenROAD) | 1 | 444 | 444 |
+| ovr_offset | 90 | 331 | 3.7 |
+| faults (six, each rerun at its row's corners) | 6 | 317 | |
+| bias_start (three cases a run) | 3 | 187 | 62 |
+| amp_offset | 90 | 173 | 1.9 |
+| amp_loop | 3 | 134 | 45 |
+| boucla_capdac.toml (cap_ratio 30 runs, DRC, LVS, extraction, its fault) | | 129 | |
+| unpowered | 3 | 66 | 22 |
+| amp_dc, standby, noise, cv, ctrl_bench | 15 | 117 | |
 
-A conversion inside the run took about 140 s of CPU, against 115.5 s alone, because eight simulations share the machine's caches. Alone on the machine, the block decks of one model_dnl run (tt, seed 3, that run's netlists) took 87 s of CPU: 42 s the trips deck, 28 s the step deck, 12 s amp_dc and 5 s the other four.
+Taken away for this work: the model's trips deck runs at reltol 1e-3 and its step deck at the configuration's 1e-4, each checked against the tighter value at ss and ff, nominal and with seeds (benches/model/), and ovr_offset places each threshold with one fine sweep in place of two. model_dnl fell from 130 to 83 s a run, although the column grew. convert_mc's three conversions became the signal conversions of the cds seed runs.
 
 What is not met is listed in signoff/pending, which CI prints before the verdict.
 
