@@ -20,7 +20,7 @@ Each failure met while building the column, with its cause and the fix taken. Th
 
 **A CDS pair's operating point fell back on a transient one.** With the analog disabled and every switch open in reset, SUM, OUT and the gate lines had nothing but junctions and gmin of 1e-15 to hold them, and in the first cds run (tt, schematic array) gmin and source stepping failed. The controller now parks the array in reset, and the same deck converges by dynamic gmin stepping. Every node of the column is then held while rst_n is low.
 
-**agree lost a conversion at ss to its operating point.** In the first clean-clone CI run of this work, the sixth conversion of agree at ss (2.1706 V) stopped before its transient with "Too many analog/event-driven solution alternations". With en low every bias line sits at a rail, and at 0 C several inner nodes (the amplifier's tail, the comparators' tails, the detector's mirror) are held only by leakage, so with gmin at 1e-15 every stepping method failed and ngspice fell back on a transient operating point each time. Each fallback settled the comparators' set-reset latches, which nothing decides with the strobe low, a little differently, their outputs crossed the input bridges' threshold one way or the other, and the event-driven side asked for another solution, 35 times. The controller's outputs were also mid-rail there, because Icarus leaves every register unknown until a clock edge takes rst_n. Each comparator's latch is now cleared while runb is high, and the controller's wrapper drives the reset state until the controller has taken its reset, as silicon with rst_n low from power-up would. The same deck then accepts its second fallback and converts.
+**agree lost a conversion at ss to its operating point.** In the first clean-clone CI run of this work, the sixth conversion of agree at ss (2.1706 V) stopped before its transient with "Too many analog/event-driven solution alternations". With en low every bias line sits at a rail, and at 0 C several inner nodes (the amplifier's tail, the comparators' tails, the detector's mirror) are held only by leakage, so with gmin at 1e-15 every stepping method failed and ngspice fell back on a transient operating point each time. Each fallback settled the comparators' set-reset latches, which nothing decides with the strobe low, a little differently, their outputs crossed the input bridges' threshold one way or the other, and the event-driven side asked for another solution, 35 times. The controller's outputs were also mid-rail there, because Icarus leaves every register unknown until a clock edge takes rst_n. Each comparator's latch is now cleared while runb is high, and the controller's wrapper drives the reset state until the controller has taken its reset, as silicon with rst_n low from power-up would. The same deck then accepts its second fallback and converts. In the CI run of c02a213 the cds pair and the overrange run at ss still reached their operating point only by that fallback, which signoff notes. Both start with the column powered down, and the controller wakes it for 2 us before the first conversion, so no decision depends on that point. Holding every inner node of the amplifier, the comparators and the detector while powered down would let the operating point converge, at the cost of a device on each high-impedance node, and was not done.
 
 **The full-swing CDS pair sampled a moving column line.** sig fell on the same edge that opens smp, and the bench's pixel follows sig at once, while the sampling gate opens a level shifter's delay later. The cds post script found VIN at 1.544 V where 1.45 V was meant (tt, schematic array). The code itself came out right, because rst had opened a clock earlier, but a real column line that moves after sig falls would push SUM. sig now stays high through clock 21 of the signal conversion, one clock after smp opens.
 
