@@ -32,30 +32,32 @@ comp_offset costs about 12 s of CPU a sample, so it runs ten samples here in pla
 
 ## Results
 
-Every figure below comes from one run of `make crossings CORES=3` on commit f1a69ac, with the extracted array and every other block on its schematic (the 96/2 amplifier input pair and the bounded DC servos of amp_dc and amp_loop are in it). A dash marks a bench that is not run at that corner. The offset and ratio rows give the range over the ten samples, and the settle rows give the worst of the three steps.
+Every figure below comes from one run of `make crossings CORES=3` on commit a5ac367, whose circuits and benches are those of the CI run of c02a213: the extracted array with every other block on its schematic, with the power-down holds, boucla_power and the comparators' cleared latches in the column. A dash marks a bench that is not run at that corner. The offset and ratio rows give the range over the ten samples, and the settle rows give the worst of the three steps.
 
 | Figure | Unit | ss_high_supply | ff_low_supply | ss_low_rc | ff_high_rc | sf_low_supply | fs_low_supply |
 |---|---|---|---|---|---|---|---|
-| Bias start-up, worse case | us | 0.408 | 0.379 | 0.378 | 0.437 | – | – |
-| Bias start-up, supply ramp | us | 0.173 | 0.104 | 0.125 | 0.169 | – | – |
-| Amplifier gain, lowest | dB | 78.3 | 77.6 | 79.6 | 84.0 | – | – |
+| Bias start-up, worst case | us | 0.571 | 0.537 | 0.502 | 0.641 | – | – |
+| Bias start-up, supply ramp | us | 0.305 | 0.264 | 0.273 | 0.324 | – | – |
+| Bias start-up, held at zero current | us | 0.560 | 0.529 | 0.493 | 0.641 | – | – |
+| Bias wake-up from power-down | us | 0.571 | 0.537 | 0.502 | 0.627 | – | – |
+| Amplifier gain, lowest | dB | 81.7 | 80.4 | 84.2 | 85.3 | – | – |
 | Over-range detector input at 2.2 V | nA | 0.000 | 0.000 | 0.000 | 0.000 | – | – |
-| Phase margin, lowest | deg | 80.5 | 76.6 | 76.6 | 79.7 | – | – |
-| Settling error, drift taken out | LSB | 0.006 | 0.003 | 0.000 | 0.021 | -0.007 | 0.000 |
-| Settling error, uncorrected | LSB | -0.178 | -0.619 | -0.189 | -0.600 | -0.190 | -0.194 |
-| Drift of OUT over 5 us of hold | LSB | 0.100 | 0.342 | 0.104 | 0.330 | 0.104 | 0.106 |
-| Comparator at VRM + 100 mV, offset sigma | mV | 3.78 | 3.69 | 3.70 | 3.74 | 3.71 | 3.66 |
-| Comparator at VRM - 100 mV, offset sigma | mV | 6.26 | 6.58 | 6.33 | 6.53 | 6.37 | 6.49 |
-| Over-range trip point above VRH | mV | 5.98 to 11.87 | 8.67 to 14.28 | 6.37 to 11.83 | 8.16 to 14.23 | – | – |
-| C1a/C1b - 1 | % | -0.0063 to 0.0069 | -0.0069 to 0.0063 | -0.0059 to 0.0071 | -0.0067 to 0.0071 | – | – |
-| C1/C2 - 1 | % | -0.0064 to 0.0062 | -0.0063 to 0.0076 | -0.0079 to 0.0045 | -0.0086 to 0.0039 | – | – |
+| Phase margin, lowest | deg | 75.5 | 71.0 | 70.7 | 75.0 | – | – |
+| Settling error, drift taken out | LSB | 0.006 | 0.001 | 0.000 | 0.005 | 0.000 | 0.000 |
+| Settling error, uncorrected | LSB | 0.015 | -0.225 | -0.001 | -0.218 | -0.002 | -0.003 |
+| Drift of OUT over 5 us of hold | LSB | -0.005 | 0.124 | 0.001 | 0.120 | 0.001 | 0.002 |
+| Over-range trip point above VRH | mV | 8.41 to 14.11 | 11.00 to 16.60 | 8.73 to 14.33 | 10.59 to 16.29 | – | – |
+| C1a/C1b - 1 | % | -0.0015 to 0.0025 | -0.0020 to 0.0025 | -0.0015 to 0.0025 | -0.0015 to 0.0030 | – | – |
+| C1/C2 - 1 | % | 0.0090 to 0.0125 | -0.0007 to 0.0025 | -0.0082 to -0.0045 | 0.0092 to 0.0130 | – | – |
 
-Every block works and meets its row at every crossing, and the run ended in SIGNOFF PASS. An earlier run, before amp_dc and amp_loop bounded their DC servos, found no operating point for amp_loop at both ss crossings (doc/failures.md). No case needed a row of its own in the CI configuration.
+The comparators' offset sigma over ten samples lies between 3.62 and 3.74 mV for the comparator at VRM + 100 mV and between 4.63 and 4.97 mV for the one at VRM - 100 mV over all six crossings, against 8 mV. Every block works and meets its row at every crossing, and the run ended in SIGNOFF PASS. No case needed a row of its own in the CI configuration.
 
-The smallest margins are the gain at ff_low_supply, 5.6 dB above its limit, and the over-range trip point at ss_high_supply, whose lowest sample sits 6.0 mV above VRH. The start from the zero-current state is the slower of the two start-up cases at every crossing. The drift of OUT is more than three times as large at the hot crossings as at the others, and there the uncorrected error (-0.60 to -0.62 LSB) would miss the 0.5 LSB limit, which is why settle judges the drift-corrected error.
+The smallest margins are the gain at ff_low_supply, 8.4 dB above its limit, and the over-range trip point at ff_low_supply, whose highest sample sits 3.4 mV under 20 mV. The start from the zero-current state and the wake from power-down are the slower start-up cases at every crossing. With gmin at 1e-15 the drift of OUT is small at the cold crossings and about 0.12 LSB over 5 us at the hot ones, and there the uncorrected error (-0.22 LSB) stays within the limit too.
 
-The whole run took 27 CPU-minutes (1642 s of user and system time), 12 min 42 s with three simulations at a time.
+The power control was also checked by hand at these crossings on its schematic: boucla_power's DVDD sense draws at most 6.5 nA from AVDD with DVDD present (ff at 70 C, AVDD 3.6 V against DVDD 1.62 V) and under 1 nA elsewhere, and with AVDD settled and DVDD ramping from 0 every switch gate stayed at its off level at sf_low_supply and fs_low_supply (the NMOS gates within 15 uV of VSS, the PMOS gates within 0.2 mV of AVDD).
+
+The run took 19 min with three simulations at a time. Its CPU was not counted.
 
 ## Not run
 
-The whole column (convert, overrange) is not run at the crossings. The skewed corners run only comp_offset and settle, at 27 C. Mismatch is sampled ten times, not thirty.
+The whole column (convert, overrange, cds) is not run at the crossings, and neither are standby and unpowered, which run at tt, ss and ff in CI. The skewed corners run only comp_offset and settle, at 27 C. Mismatch is sampled ten times, not thirty.
