@@ -164,7 +164,7 @@ The benches in benches/ are plain ngspice decks, apart from model_dnl and agree,
 make demo       # three conversions at typical, printed as a table of input, code, ideal code and error
 make layout     # build/gds/boucla_capdac.gds and doc/boucla_capdac_layout.png
 make check      # the project's tests and every configuration in signoff/
-make crossings  # each block's shortest bench at the crossings of the ranges, outside CI (about 27 CPU-minutes)
+make crossings  # each block's shortest bench at the crossings of the ranges, outside CI (about 19 minutes on three cores)
 make plots      # the datasheet's plots from a whole run (PLOT_RUN=build/signoff/boucla), needs matplotlib
 python3 -m model PARAMS.json --convert 1.8052   # the model on its own, from a run's params.json
 python3 -m model PARAMS.json --cds 2.15:1.45    # the model's CDS result, reset code less signal code
