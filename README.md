@@ -149,7 +149,7 @@ flow/run_flow.sh takes boucla_ctrl through OpenROAD-flow-scripts on sky130hd at 
 | boucla_bias | cells/boucla_bias.spice | beta multiplier with res_high_po, start-up, wide-swing cascode references, each gate held at its rail when powered down |
 | boucla_amp | cells/boucla_amp.spice | PMOS-input folded cascode with a 192/2 pair, 18/12 sinks, cascoded 28/4 PMOS mirror, 0.52 pF MIM on OUT |
 | boucla_ladder | cells/boucla_ladder.spice | eight 25 kOhm res_high_po segments, decoupled taps at 1.7 and 1.9 V, a switch from VRH that opens when powered down |
-| boucla_comp | cells/boucla_comp.spice | double-tail comparator, NMOS pair, strobe level shifter, SR latch on DVDD |
+| boucla_comp | cells/boucla_comp.spice | double-tail comparator, NMOS pair, strobe level shifter, SR latch on DVDD, cleared when powered down |
 | boucla_ovr | cells/boucla_ovr.spice | static two-stage over-range detector, weak-inversion pair of 20/25, about 10 mV above VRH, output held low when powered down |
 | boucla_lvlshift | cells/boucla_lvlshift.spice | cross-coupled DVDD to AVDD shifter with both outputs, forced open by hold |
 | boucla_capdac | cells/boucla_capdac.spice, layout/boucla_capdac.py | 4 + 4 + 8 units of about 250 fF, transmission gates, matched s1s and s1v, drawn |
