@@ -104,7 +104,7 @@ On transistors the code error runs from 0 LSB at the bottom through -5 LSB near 
 
 The residue amplifier's offset spans -3.85 to +4.20 mV over its 90 seeds, and the column's input-referred offset -4.18 to +5.33 mV over the 30 seeds of model_dnl. The three seeds at ff convert 1.8052 V at -7 to -2 LSB as the signal conversion of a CDS pair, while the pair's result is 0 at each seed: CDS takes the whole of that offset out. A 2.24 V input, above VRH by more than any of those offsets, gives 1022 at each seed.
 
-Powered down, the column draws 2.4 nA at tt and 7.1 nA at ff from AVDD and the references together, and its bias wakes in 0.51 to 0.60 us. With DVDD absent it draws at most 0.43 uA from VRH and 0.07 uA from VIN over any 100 ns, almost all of it the charging of the pins on their own ramps. In a capsule converting 320 rows a frame and sleeping between rows, a column averages 2.2 uW at 2 frames a second and 6.6 uW at 6 in single mode, and 4.2 and 12.5 uW with CDS (tools/duty_power.py, from the power and standby rows at tt).
+Powered down, the column draws 2.4 nA at tt and 7.1 nA at ff from AVDD and the references together (standby, extracted array), and its bias wakes in 0.51 to 0.60 us (bias_start's woken case, schematic). With DVDD absent it draws at most 0.43 uA from VRH and 0.07 uA from VIN over any 100 ns (unpowered, extracted array), almost all of it the charging of the pins on their own ramps. In a capsule converting 320 rows a frame and sleeping between rows, a column averages 2.2 uW at 2 frames a second and 6.6 uW at 6 in single mode, and 4.2 and 12.5 uW with CDS (tools/duty_power.py, from the power and standby rows at tt).
 
 ## CI time
 

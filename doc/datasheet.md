@@ -174,7 +174,7 @@ When pd falls, and when rst_n rises with pd low, the column wakes. From the firs
 | W + 40 | every one open | high | break before the first conversion |
 | W + 41 | | high | clock 0 of the first conversion or pair, if start is high |
 
-The wait of 40 clocks, 2 us at 20 MHz, covers the bias generator's wake-up of at most 0.61 us at the corners and 0.64 us at the crossings (bias_start, woken case) and the ladder taps' return to within 0.1 mV in under 0.8 us (a deck of the ladder at tt, ss and ff, schematic, run by hand), with more than twice that to spare. A pd that rises during a wake-up lowers en again at once. rst_n low parks the array with en low at once, whatever the controller was doing, so after reset the column always wakes before it converts.
+The wait of 40 clocks, 2 us at 20 MHz, covers the bias generator's wake-up of at most 0.60 us at the corners (CI run of c02a213) and 0.63 us at the crossings (the crossings run of a5ac367), both bias_start's woken case on the schematic, and the ladder taps' return to within 0.1 mV in under 0.8 us (a deck of the ladder at tt, ss and ff, schematic, run by hand), with more than twice that to spare. A pd that rises during a wake-up lowers en again at once. rst_n low parks the array with en low at once, whatever the controller was doing, so after reset the column always wakes before it converts.
 
 ## Operating conditions
 
@@ -228,7 +228,7 @@ The amplifier's input offset reaches the input about twice, once in F and once t
 
 ## Digital CDS
 
-An image sensor's pixel gives its reset level first and its signal level after the charge transfer, and the picture is their difference. With cds high the column converts both, and the controller gives the reset code less the signal code. Whatever is the same in both conversions cancels: the column's own offset (the amplifier's offset reaches the input about twice and the switches' injection once), the pixel's reset noise, and the slow noise of the amplifier. The C-V curve of the gate capacitors does not cancel, because the two levels sit at different places on the smooth bow that it leaves. Between 2.1 V and 1.8052 V, for example, the bow alone differs by about 4 LSB. The bow is the same in every column, so it shows in the picture as a gentle gamma, not as stripes.
+An image sensor's pixel gives its reset level first and its signal level after the charge transfer, and the picture is their difference. With cds high the column converts both, and the controller gives the reset code less the signal code. Whatever is the same in both conversions cancels: the column's own offset (the amplifier's offset reaches the input about twice and the switches' injection once), the pixel's reset noise, and the slow noise of the amplifier. The C-V curve of the gate capacitors does not cancel, because the two levels sit at different places on the smooth bow that it leaves. Between 2.1 V and 1.8052 V, for example, the bow alone differs by about 4 LSB in the error model at tt. The bow is the same in every column, so it shows in the picture as a gentle gamma, not as stripes.
 
 The rows judge what CDS must cancel. A pair with the reset and signal levels both at 1.8052 V gives 0 LSB at tt, ss and ff without mismatch, and 0 LSB at three mismatch seeds at ff, where the signal conversion alone is -7 to -2 LSB off its ideal code (rows cds_zero, cds_zero_mc and convert_mc, extracted array). Each of these pairs starts powered down, so its reset conversion is the first after a wake-up. A bright pixel, reset at 2.15 V and signal at 1.45 V, gives 2 LSB more than the ideal difference of 896 at tt on transistors, and the error model, fed by the block decks of the same corner, gives 2 LSB (rows cds_swing and cds_swing_model).
 
